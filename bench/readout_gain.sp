@@ -1,0 +1,55 @@
+readout_gain: read-out mirror gain error on the load line
+* ----------------------------------------------------------------------------
+* readout_gain.sp    Read-out mirror gain error, DC
+* ----------------------------------------------------------------------------
+
+.param vsupply = {vdd}
+.param unit    = 5u
+.param rload   = 22.2k
+
+* The samples already run side by side, so each run keeps to one thread.
+.options num_threads=1
+
+* supply
+Vdd VDD 0 {vsupply}
+
+* bitline current, sunk from RBL
+Vin RBL SINK 0
+Iin SINK 0 DC {10*unit}
+
+xdut RBL OUT VDD readout_mirror
+
+* An ideal resistor puts OUT on the column's own load line, so the output
+* sees the drain voltage that the real R_L gives it. The zero-volt source
+* reads I_out without disturbing that point.
+Vsense OUT LOAD 0
+Rload  LOAD 0 {rload}
+
+* mid-scale and full scale
+.dc Iin {10*unit} {18*unit} {8*unit}
+
+.control
+run
+
+* errors, signed and worst
+let gain  = 4 * i(Vsense) / i(Vin)
+let err   = 100 * (gain - 1)
+let worst = vecmax(abs(err))
+
+let err_mid  = err[0]
+let err_full = err[1]
+let vm_mid   = v(OUT)[0]
+let vm_full  = v(OUT)[1]
+let rbl_mid  = v(RBL)[0]
+let rbl_full = v(RBL)[1]
+
+echo "gain_err_pct = $&worst"
+echo "gain_err_mid_pct = $&err_mid"
+echo "gain_err_full_pct = $&err_full"
+echo "vm_mid_v = $&vm_mid"
+echo "vm_full_v = $&vm_full"
+echo "rbl_mid_v = $&rbl_mid"
+echo "rbl_full_v = $&rbl_full"
+.endc
+
+.end

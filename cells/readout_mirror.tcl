@@ -1,0 +1,23 @@
+# ----------------------------------------------------------------------------
+# readout_mirror.tcl    Read-out mirror 4:1, drawn 8:2
+# ----------------------------------------------------------------------------
+
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
+package require venda
+
+venda::cell_begin readout_mirror
+
+set geometry [venda::current_mirror -type pmos -ratio {8 2} -w 4.0 -l 2.0 \
+    -input RBL -output OUT -supply VDD -group readout]
+
+# ports on the rails
+set bounds [dict get $geometry bounds]
+set index 1
+foreach net {RBL OUT VDD} {
+    lassign [dict get $geometry rails $net] bottom top
+    venda::port_label $net metal2 [lindex $bounds 0] $bottom [lindex $bounds 2] $top $index
+    incr index
+}
+
+venda::cell_end readout_mirror
+quit -noprompt

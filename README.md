@@ -1,0 +1,65 @@
+# venda-columns
+
+venda-columns is a Tcl library of Magic layout generators for matched
+1.2 V CMOS primitives on the IHP SG13G2 kit, and a compute-in-memory column
+built from them. Every matched transistor is a single-gate active island
+with equal source and drain diffusion lengths (SA = SB), every matched row
+is closed by dummy islands, and the n-well edge is held at least 3.0 um from
+every matched PMOS gate. Ratioed mirrors use the split-finger construction,
+so a 1:4 mirror is drawn 2:8 and no matched finger sits at a diffusion edge
+that its partner lacks.
+
+## 1 Cells
+
+The cells signed off so far are listed below.
+
+| Cell | Function | Drawn as |
+|---|---|---|
+| readout_mirror | 4:1 PMOS read-out mirror of the column, ports RBL, OUT, VDD | 8:2, W 4 um, L 2 um islands, two dummies at each end |
+| mirror_1to4 | 1:4 PMOS library mirror, ports IN, OUT, VDD | 2:8, same islands |
+
+## 2 Library
+
+The generators live in `lib/` as the Tcl package `venda`, which Magic loads
+after the kit's magicrc. The procedures are listed below.
+
+| Procedure | Draws |
+|---|---|
+| finger_array | a row of islands from a role pattern such as `DDAABAAAABAADD`, with rails on Metal2 below the row, a tie ring and, for PMOS, the n-well |
+| current_mirror | an m:n mirror in the split-finger construction, both devices centred on the row |
+| guard_ring | an n+ well tie ring (PMOS) or a p+ substrate ring (NMOS) |
+| mirror_pattern | the symmetric role pattern of an m:n mirror |
+
+Every matched island carries a `group=` and a `role=` label on the comment
+layer at its gate, which reach neither GDS nor the extracted netlist.
+
+## 3 Use
+
+Two commands serve the project.
+
+| Command | Action |
+|---|---|
+| `make` | generates every layout into `build/` and runs `signoff run signoff/cim_column.toml` |
+| `make test` | runs the project's own tests and ends with a line `N passed, N failed` |
+
+The tools needed are Magic, KLayout, ngspice, Tcl with tcltest, and
+`signoff`, the project's sign-off command, which runs the kit's DRC, LVS,
+extraction and the specification's benches. Only a run whose last line is
+`SIGNOFF PASS` is signed off. Items not yet met are listed with their
+reasons in `signoff/pending`, which CI prints. `PDK_ROOT` must point at the
+folder that holds `ihp-sg13g2`.
+
+## 4 Layout
+
+The repository is laid out as follows.
+
+| Folder | Contents |
+|---|---|
+| `lib/` | generator library |
+| `cells/` | generator scripts of the signed-off cells |
+| `netlist/` | schematics for LVS and benches, written apart from the generators |
+| `bench/` | ngspice decks |
+| `signoff/` | sign-off configuration, locked limits, pending list |
+| `tools/` | layout reader |
+| `tests/` | tcltest files, own cases in `tests/cases/`, fault patches in `tests/faults/` |
+| `doc/` | reports and the design review table |
