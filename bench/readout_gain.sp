@@ -7,8 +7,10 @@ readout_gain: read-out mirror gain error on the load line
 .param unit    = 5u
 .param rload   = 22.2k
 
-* The samples already run side by side, so each run keeps to one thread.
-.options num_threads=1
+* Samples already run side by side, so each run keeps to one thread. At the
+* default reltol the second sweep point stops 0.4 mV short on RBL, which
+* moved the full-scale error by 0.004 %.
+.options num_threads=1 reltol=1e-4
 
 * supply
 Vdd VDD 0 {vsupply}
@@ -19,9 +21,9 @@ Iin SINK 0 DC {10*unit}
 
 xdut RBL OUT VDD readout_mirror
 
-* An ideal resistor puts OUT on the column's own load line, so the output
-* sees the drain voltage that the real R_L gives it. The zero-volt source
-* reads I_out without disturbing that point.
+* A resistor rather than a source holds OUT, so the output sits on the
+* column's own load line and its drain voltage follows its own current, as
+* it does into R_L. The zero-volt source reads I_out.
 Vsense OUT LOAD 0
 Rload  LOAD 0 {rload}
 

@@ -44,36 +44,91 @@ proc venda::mirror_pattern {diode output dummies} {
     return "$ends$left$centre[string reverse $left]$ends"
 }
 
+# With -cascode {W L factor} a second row of cascodes, factor times the
+# islands of the mirror row, is drawn below the shared rail bundle. Every
+# cascode gate sits on the input, so the cascodes hold the drains of both
+# mirror devices at the same voltage and the output conductance of the
+# mirror row drops out of the ratio.
 proc venda::current_mirror {args} {
-    array set opt [list \
-        -type    pmos \
-        -ratio   {2 8} \
-        -w       4.0 \
-        -l       2.0 \
-        -input   IN \
-        -output  OUT \
-        -supply  "" \
-        -group   mirror \
-        -dummies [style dummies_default] \
-        -origin  {0 0} \
+    set defaults [list \
+        -type     pmos \
+        -ratio    {2 8} \
+        -w        4.0 \
+        -l        2.0 \
+        -input    IN \
+        -output   OUT \
+        -supply   "" \
+        -group    mirror \
+        -dummies  [style dummies_default] \
+        -origin   {0 0} \
+        -cascode  {} \
+        -internal {XD YD} \
     ]
-    foreach {key value} $args {
-        if {![info exists opt($key)]} {
-            error "current_mirror: unknown option $key"
-        }
-        set opt($key) $value
-    }
+    array set opt [parse_options current_mirror $defaults $args]
     if {$opt(-supply) eq ""} {
         set opt(-supply) [expr {$opt(-type) eq "pmos" ? "VDD" : "VSS"}]
     }
     lassign $opt(-ratio) diode output
     set pattern [mirror_pattern $diode $output $opt(-dummies)]
-    set nets [dict create \
-        A [dict create gate $opt(-input) drain $opt(-input)  source $opt(-supply)] \
-        B [dict create gate $opt(-input) drain $opt(-output) source $opt(-supply)]]
-    set geometry [finger_array -type $opt(-type) -w $opt(-w) -l $opt(-l) \
-        -pattern $pattern -nets $nets -supply $opt(-supply) -group $opt(-group) \
-        -origin $opt(-origin) -rails [list $opt(-input) $opt(-output) $opt(-supply)]]
-    dict set geometry pattern $pattern
-    return $geometry
+
+    if {$opt(-cascode) eq ""} {
+        set nets [dict create \
+            A [dict create gate $opt(-input) drain $opt(-input)  source $opt(-supply)] \
+            B [dict create gate $opt(-input) drain $opt(-output) source $opt(-supply)]]
+        set geometry [finger_array -type $opt(-type) -w $opt(-w) -l $opt(-l) \
+            -pattern $pattern -nets $nets -supply $opt(-supply) -group $opt(-group) \
+            -origin $opt(-origin) -rails [list $opt(-input) $opt(-output) $opt(-supply)]]
+        dict set geometry pattern $pattern
+        return $geometry
+    }
+
+    # two rows around one rail bundle
+    lassign $opt(-cascode) cascode_w cascode_l factor
+    lassign $opt(-internal) node_a node_b
+    set cascode_pattern [mirror_pattern [expr {$diode * $factor}] \
+        [expr {$output * $factor}] $opt(-dummies)]
+    set mirror [row_plan [list -type $opt(-type) -w $opt(-w) -l $opt(-l) \
+        -sa [expr {[style sa_default] / 1000.0}] \
+        -space [expr {[style island_space_default] / 1000.0}] \
+        -pattern $pattern -supply $opt(-supply) -group $opt(-group) \
+        -nets [dict create \
+            A [dict create gate $opt(-input) drain $node_a source $opt(-supply)] \
+            B [dict create gate $opt(-input) drain $node_b source $opt(-supply)]]]]
+    set cascode [row_plan [list -type $opt(-type) -w $cascode_w -l $cascode_l \
+        -sa [expr {[style sa_default] / 1000.0}] \
+        -space [expr {[style island_space_default] / 1000.0}] \
+        -pattern $cascode_pattern -supply $opt(-supply) -group $opt(-group)_cascode \
+        -nets [dict create \
+            A [dict create gate $opt(-input) drain $opt(-input)  source $node_a] \
+            B [dict create gate $opt(-input) drain $opt(-output) source $node_b]]]]
+
+    set x [nm [lindex $opt(-origin) 0]]
+    set y [nm [lindex $opt(-origin) 1]]
+    set span [expr {max([dict get $mirror row_width], [dict get $cascode row_width])}]
+    set grid [rule grid]
+    set mirror_x  [expr {$x + ($span - [dict get $mirror row_width]) / 2 / $grid * $grid}]
+    set cascode_x [expr {$x + ($span - [dict get $cascode row_width]) / 2 / $grid * $grid}]
+
+    set upper_rails [rail_bundle [list $opt(-supply) $node_a $node_b $opt(-input)] \
+        [expr {$y - [dict get $mirror reach] - [style rail_gap]}]]
+    set low [lindex [rails_span $upper_rails] 0]
+    set lower_rails [rail_bundle [list $opt(-input) $opt(-output) $node_a $node_b $opt(-supply)] \
+        [expr {$low - [style rail_gap]}]]
+    set low [lindex [rails_span $lower_rails] 0]
+    set cascode_edge [expr {$low - [style rail_gap] - [dict get $cascode reach]}]
+
+    set upper [finger_row $mirror $mirror_x $y down $upper_rails]
+    set lower [finger_row $cascode $cascode_x $cascode_edge up $lower_rails]
+    set jogs [join_bundles $upper_rails $lower_rails [expr {$x - [style rail_gap]}] \
+        [expr {$x + $span + [style rail_gap]}]]
+    set gates [concat [dict get $upper matched_gates] [dict get $lower matched_gates]]
+    set frame [enclose $opt(-type) $opt(-supply) \
+        [concat [list [dict get $upper box] [dict get $lower box]] $jogs] $gates \
+        [list $upper_rails $lower_rails]]
+
+    return [dict create bounds [dict get $frame bounds] rails $upper_rails \
+        cascode_rails $lower_rails pattern $pattern cascode_pattern $cascode_pattern \
+        islands [row_islands $mirror $mirror_x] \
+        cascode_islands [row_islands $cascode $cascode_x] \
+        matched_gates $gates ring [dict get $frame ring]]
 }

@@ -6,8 +6,8 @@ namespace eval venda {}
 
 # The sides that the rails cross carry no contacts over the rail span,
 # because Magic cannot stack a via on a diffusion contact. The supply
-# rail is tied to the ring by a via on each side.
-proc venda::guard_ring {type outer keepout supply_y} {
+# rails are tied to the ring by a via on each side.
+proc venda::guard_ring {type outer keepout supply_taps} {
     if {$type eq "pmos"} {
         set tie nsd
         set tie_cont nsc
@@ -56,8 +56,10 @@ proc venda::guard_ring {type outer keepout supply_y} {
     }
 
     # supply taps
-    via1_at [expr {$x1 + $width / 2}] $supply_y
-    via1_at [expr {$x2 - $width / 2}] $supply_y
+    foreach supply_y $supply_taps {
+        via1_at [expr {$x1 + $width / 2}] $supply_y
+        via1_at [expr {$x2 - $width / 2}] $supply_y
+    }
 
     return [dict create outer $outer inner [list $ix1 $iy1 $ix2 $iy2]]
 }

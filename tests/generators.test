@@ -69,14 +69,24 @@ test option-no-group {group name required} -body {
 set folder [support::generate [file join $support::root cells readout_mirror.tcl]]
 set layout [magfile::read [file join $folder build mag readout_mirror.mag]]
 set islands [support::islands $layout pmos]
+set mirror_row [support::row $islands readout]
+set cascode_row [support::row $islands readout_cascode]
 
-test readout-islands {14 islands, dummies at both ends} -body {
-    support::roles $islands
+test readout-islands {8:2 mirror row, two dummies at each end} -body {
+    support::roles $mirror_row
 } -result DDAABAAAABAADD
 
-test readout-pitch {one pitch for every island} -body {
-    support::pitches $islands
-} -result 3220
+test readout-cascode-islands {16:4 cascode row, two dummies at each end} -body {
+    support::roles $cascode_row
+} -result DDAABAAAABAAAABAAAABAADD
+
+test readout-all-islands {no island outside the two rows} -body {
+    expr {[llength $islands] - [llength $mirror_row] - [llength $cascode_row]}
+} -result 0
+
+test readout-pitch {one pitch in each row} -body {
+    list [support::pitches $mirror_row] [support::pitches $cascode_row]
+} -result {5220 1820}
 
 test readout-sa-sb {SA equals SB on every island} -body {
     lsort -unique [lmap island $islands {list [dict get $island sa] [dict get $island sb]}]

@@ -44,14 +44,19 @@ proc support::islands {layout type} {
         }
         set gate [lindex $inner 0]
         set role ""
+        set group ""
         foreach label [dict get $layout labels] {
             lassign $label layer x y text
-            if {$layer eq "comment" && [string match role=* $text]
-                    && [magfile::inside [list $x $y] $gate]} {
+            if {$layer ne "comment" || ![magfile::inside [list $x $y] $gate]} {
+                continue
+            }
+            if {[string match role=* $text]} {
                 set role [string range $text 5 end]
+            } elseif {[string match group=* $text]} {
+                set group [string range $text 6 end]
             }
         }
-        lappend result [dict create box $box gate $gate role $role \
+        lappend result [dict create box $box gate $gate role $role group $group \
             sa [expr {[lindex $gate 0] - [lindex $box 0]}] \
             sb [expr {[lindex $box 2] - [lindex $gate 2]}]]
     }
@@ -81,6 +86,21 @@ proc support::well_distances {layout islands} {
     }
     return [list [tcl::mathfunc::min {*}$left] [tcl::mathfunc::min {*}$bottom] \
         [tcl::mathfunc::min {*}$right] [tcl::mathfunc::min {*}$top]]
+}
+
+# Islands of one row: those whose active shares the bottom edge of a
+# labelled member of the group, dummies included.
+proc support::row {islands group} {
+    set bottom ""
+    foreach island $islands {
+        if {[dict get $island group] eq $group} {
+            set bottom [lindex [dict get $island box] 1]
+        }
+    }
+    return [lmap island $islands {
+        if {[lindex [dict get $island box] 1] != $bottom} continue
+        set island
+    }]
 }
 
 proc support::roles {islands} {
