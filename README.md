@@ -15,8 +15,14 @@ The cells signed off so far are listed below.
 
 | Cell | Function | Drawn as |
 |---|---|---|
-| readout_mirror | 4:1 PMOS read-out mirror of the column, ports RBL, OUT, VDD | 8:2, W 4 um, L 2 um islands, two dummies at each end |
-| mirror_1to4 | 1:4 PMOS library mirror, ports IN, OUT, VDD | 2:8, same islands |
+| readout_mirror | 4:1 cascoded PMOS read-out mirror of the column, ports RBL, OUT, VDD | mirror row 8:2 of W 4 um, L 4 um islands, cascode row 16:4 of W 12 um, L 0.6 um islands, two dummies at each end of each row |
+| mirror_1to4 | 1:4 PMOS library mirror, ports IN, OUT, VDD | 2:8 of W 4 um, L 2 um islands, two dummies at each end |
+
+Every cascode gate of the read-out mirror sits on RBL. The wide, short
+cascodes run in weak inversion, so they hold the drains of the diode and
+output devices at the same voltage without lowering RBL, and the output
+conductance of the mirror row drops out of the ratio. The gain figures and
+the design choice are given in `doc/readout_gain.rst`.
 
 ## 2 Library
 
@@ -26,7 +32,7 @@ after the kit's magicrc. The procedures are listed below.
 | Procedure | Draws |
 |---|---|
 | finger_array | a row of islands from a role pattern such as `DDAABAAAABAADD`, with rails on Metal2 below the row, a tie ring and, for PMOS, the n-well |
-| current_mirror | an m:n mirror in the split-finger construction, both devices centred on the row |
+| current_mirror | an m:n mirror in the split-finger construction, both devices centred on the row, with an optional cascode row below a second rail bundle |
 | guard_ring | an n+ well tie ring (PMOS) or a p+ substrate ring (NMOS) |
 | mirror_pattern | the symmetric role pattern of an m:n mirror |
 
@@ -58,7 +64,7 @@ The repository is laid out as follows.
 | `lib/` | generator library |
 | `cells/` | generator scripts of the signed-off cells |
 | `netlist/` | schematics for LVS and benches, written apart from the generators |
-| `bench/` | ngspice decks |
+| `bench/` | ngspice decks of the specification's benches |
 | `signoff/` | sign-off configuration, locked limits, pending list |
 | `tools/` | layout reader |
 | `tests/` | tcltest files, own cases in `tests/cases/`, fault patches in `tests/faults/` |
