@@ -3,31 +3,127 @@ Read-out mirror gain
 ====================
 
 ``readout_mirror`` copies the bitline current into the load resistor at a
-ratio of 4:1. It is drawn as ten equal single-gate sg13_lv_pmos islands,
-eight in the diode on RBL and two in the output on OUT, with every source and
-well on VDD. Because the islands are equal, the drawn ratio 2/8 is exactly
-1/4, and the systematic gain error that remains comes from the output
-conductance acting on the difference between the output's source-drain
-voltage and the diode's. Mismatch adds a random error on top, which the two
-output islands dominate.
+ratio of 4:1. It is a cascoded PMOS mirror of two rows. The mirror row holds
+eight diode-side islands M1 and two output islands M2, all W 4 um, L 4 um,
+with their gates on RBL. The cascode row holds sixteen diode-side islands M3
+and four output islands M4, all W 12 um, L 0.6 um, also gated by RBL. M1
+drains into XD and M2 into YD, and the cascodes carry those currents on to RBL
+and OUT. Each cascode island carries I_in / 16 on both sides, so M3 and M4 run
+at equal current density and hold XD and YD at nearly the same voltage. M1 and
+M2 then see the same source-drain voltage, and their output conductance drops
+out of the ratio. RBL stays at VDD - V_SG(M1) as with a plain diode, because
+the wide, short cascodes run in moderate inversion (g_m / I_d of 17/V to 25/V
+at mid-scale) and need little more than a threshold between XD and RBL.
+
+The figures below are cited by the numbers of the runs in Section 8. The
+Architecture is SG13G2 Matched Primitives and CIM Column: Architecture.
 
 
 1 Cell
 ======
 
-The islands of the cell are listed in Table 1.
+The islands of the cell are listed in Table 1. Every well is on VDD, and each
+row closes with two dummy islands at each end.
 
 .. table:: Table 1: Islands of readout_mirror
 
-   ======== ============ ======= ======= ===== ====
-   Group    Instances    W       L       Drain Gate
-   ======== ============ ======= ======= ===== ====
-   Diode    XA1 to XA8   4.00 um 2.00 um RBL   RBL
-   Output   XB1, XB2     4.00 um 2.00 um OUT   RBL
-   ======== ============ ======= ======= ===== ====
+   ====== ============ ======= ======= ====== ===== ====
+   Device Instances    W       L       Source Drain Gate
+   ====== ============ ======= ======= ====== ===== ====
+   M1     XA1 to XA8   4.00 um 4.00 um VDD    XD    RBL
+   M2     XB1, XB2     4.00 um 4.00 um VDD    YD    RBL
+   M3     XC1 to XC16  12.0 um 0.60 um XD     RBL   RBL
+   M4     XE1 to XE4   12.0 um 0.60 um YD     OUT   RBL
+   ====== ============ ======= ======= ====== ===== ====
 
 
-2 Testbench
+2 Design
+========
+
+2.1 Output conductance and the load line
+----------------------------------------
+
+In a plain mirror the diode sits at V_SD = V_SG, while the output sits at
+VDD - VM, which moves along the load line of R_L between mid-scale and full
+scale. The gain error is then about (g_ds / I_d) (VDD - VM - V_SG), and it
+changes sign across the input range. The starting point of the Architecture
+(Section 5.3), a plain 8:2 mirror of W 4 um, L 2 um islands, has a g_ds / I_d
+of 0.041/V at the mid-scale V_SG and 0.032/V at the full-scale V_SG, at tt
+(run R13). On the schematic its nominal errors are +0.94 % and -0.04 % at tt
+(mid-scale and full scale), +0.45 % and -0.65 % at ss_hot and +1.61 % and
++0.55 % at ff_cold, with a mismatch sigma of 0.30 % to 0.51 % (run R8). Over
+30 samples it reaches 3.16 % on the schematic (ff_cold sample 18, run R8) and
+2.55 % extracted (ff_cold sample 13, 83 of 150 samples over 1 %, run R7),
+against the 1.0 % of row gain_err.
+
+2.2 Design attempts
+-------------------
+
+Three ways of meeting gain_err were tried, and Table 2 gives the best figures
+of each. The mismatch figures are the worst of 30 samples at each of the five
+corners on the schematic, with seed 0 unless seeds are given.
+
+.. table:: Table 2: Design attempts
+
+   ========================== ================================= ======================== ===
+   Attempt                    Geometry                          Worst gain error         Run
+   ========================== ================================= ======================== ===
+   Plain mirror, resized      W 3 to 12 um, L 2 to 4 um,        0.84 % nominal           R9
+                              R_L 22.2, 25 and 28 kohm          (W 6, L 4, 22.2 kohm)
+   Plain mirror, resized      W 4 um, L 4 um                    1.61 %                   R8
+   Plain mirror, resized      W 8 um, L 4 um                    1.77 %                   R8
+   Plain mirror, resized      W 8 um, L 6 um                    1.11 %                   R8
+   Plain mirror, resized      W 12 um, L 8 um                   0.91 %                   R8
+   Cascode on a short mirror  M1 W 4 um, L 2 um,                0.51 % nominal,          R8
+                              cascode W 16 um, L 0.6 um, 8:2    0.95 % to 1.60 %
+                                                                (seeds 0 to 4)
+   Cascode on a short mirror  M1 W 4 um, L 3 um,                0.29 % nominal,          R8
+                              cascode W 8 um, L 0.6 um, 16:4    0.72 % to 1.14 %
+                                                                (seeds 0 to 4)
+   Cascode, chosen            M1 W 4 um, L 4 um,                0.38 % nominal,          R3,
+                              cascode W 12 um, L 0.6 um, 16:4   0.65 % to 0.82 %         R4
+                                                                (seeds 0 to 4)
+   ========================== ================================= ======================== ===
+
+Resizing the plain mirror leaves a systematic error of at least 0.84 % at the
+nominal points before any mismatch, and the only plain size tried that met
+the row with mismatch (W 12 um, L 8 um) puts a 69 ns time constant on the
+diode node at ss_hot (Table 3). The cascode cuts the nominal error to 0.29 %
+to 0.51 %, and what separates the three cascoded versions is mismatch, which
+falls as the gate area of M1 and M2 grows. With L 2 um the worst sample
+exceeded 1 % for four seeds of five, and with L 3 um for three. With L 4 um
+it stayed between 0.65 % and 0.82 % over the five seeds.
+
+2.3 Choice and its cost
+-----------------------
+
+The cascoded mirror with M1 at W 4 um, L 4 um and a 16:4 cascode row of
+W 12 um, L 0.6 um islands was chosen. Its cost is settling. Table 3 gives the
+small-signal time constant of the diode node at its smallest current
+(2.5 units of 2.3 uA, 5.75 uA, at ss_hot), with device capacitance only,
+taken from the -3 dB point of an AC run of the mirror alone into R_L (run
+R11).
+
+.. table:: Table 3: Diode-node time constant at 5.75 uA, ss_hot
+
+   ================================================ =============
+   Mirror                                           Time constant
+   ================================================ =============
+   Plain, W 4 um, L 2 um                            5.1 ns
+   Plain, W 4 um, L 3 um                            9.1 ns
+   Plain, W 4 um, L 4 um                            13.7 ns
+   Plain, W 12 um, L 8 um                           68.6 ns
+   Cascoded, W 4 um, L 4 um, cascode W 12, L 0.6 um 20.9 ns
+   ================================================ =============
+
+The chosen mirror has four times the time constant of the starting point.
+The MAC-to-decision time is about three diode time constants plus the output
+pole and the comparator delay (Architecture, Section 7.3), so the diode node
+alone now takes about 63 ns at ss_hot, against the 50 ns of row t_mac_dec.
+This is the main risk of the design (Section 7).
+
+
+3 Testbench
 ===========
 
 ``bench/readout_gain.sp`` sinks the bitline current from RBL with an ideal
@@ -35,229 +131,304 @@ current source and loads OUT with an ideal 22.2 kohm resistor to ground. That
 value is the R_L which puts VM at 0.8 V at ff_cold full scale (18 units of
 about 8 uA, 36 uA out). A resistor is used rather than a source at
 R_L I_in / 4, so the output's drain voltage follows its own current as it
-does in the column. The resistor is ideal, so the rppd corner does not move
-the load line. Zero-volt sources read I_in and I_out, and one DC sweep gives
-both cases of Table 2.
+does in the column. Zero-volt sources read I_in and I_out, and one DC sweep
+gives both cases of Table 4.
 
-.. table:: Table 2: Input cases
+.. table:: Table 4: Input cases
 
-   ========== ===== ====== ============ ==========
-   Case       Units I_in   Ideal I_out  Ideal VM
-   ========== ===== ====== ============ ==========
-   Mid-scale  10    50 uA  12.5 uA      0.2775 V
-   Full scale 18    90 uA  22.5 uA      0.4995 V
-   ========== ===== ====== ============ ==========
+   ========== ===== ====== =========== ========
+   Case       Units I_in   Ideal I_out Ideal VM
+   ========== ===== ====== =========== ========
+   Mid-scale  10    50 uA  12.5 uA     0.2775 V
+   Full scale 18    90 uA  22.5 uA     0.4995 V
+   ========== ===== ====== =========== ========
 
-The unit current is held at its tt value of 5 uA in every corner, so a
-corner changes the mirror, the supply and the temperature, but not the
-input or the load line. The bench prints the figures in Table 3.
+The unit current is held at its tt value of 5 uA in every corner, so a corner
+changes the mirror, the supply and the temperature, but not the input or the
+load line. The bench prints the figures in Table 5.
 
-.. table:: Table 3: Figures of readout_gain
+.. table:: Table 5: Figures of readout_gain
 
-   ====================== ================================================ ====
-   Figure                 Meaning                                          Unit
-   ====================== ================================================ ====
-   gain_err_pct           larger of abs(4 I_out / I_in - 1) of the cases   %
-   gain_err_mid_pct       4 I_out / I_in - 1 at mid-scale, signed          %
-   gain_err_full_pct      4 I_out / I_in - 1 at full scale, signed         %
-   vm_mid_v, vm_full_v    VM                                               V
-   rbl_mid_v, rbl_full_v  RBL                                              V
-   ====================== ================================================ ====
+   ===================== ============================================== ====
+   Figure                Meaning                                        Unit
+   ===================== ============================================== ====
+   gain_err_pct          larger of abs(4 I_out / I_in - 1) of the cases %
+   gain_err_mid_pct      4 I_out / I_in - 1 at mid-scale, signed        %
+   gain_err_full_pct     4 I_out / I_in - 1 at full scale, signed       %
+   vm_mid_v, vm_full_v   VM                                             V
+   rbl_mid_v, rbl_full_v RBL                                            V
+   ===================== ============================================== ====
 
 Row gain_err holds gain_err_pct at 1.0 % or less, and the stretch row
-gain_err_goal at 0.5 %, at five corners with 30 mismatch samples each.
+gain_err_goal at 0.5 %, at five corners with 30 mismatch samples each. The
+bench's measurement has its own tcltest cases (``tests/bench.test``), which
+run the bench with its title line replaced on an ideal stand-in mirror with
+known errors at the two cases.
 
 
-3 Hand calculation
+4 Hand calculation
 ==================
 
-Every island has the same source-gate voltage V_SG and no body bias. A diode
-island runs at V_SD = V_SG and carries I_in / 8. An output island runs at
-V_SD = VDD - VM, so its current differs from that of a diode island only
-through the output conductance, and
+The drawn widths give exactly 4:1, so with equal islands the gain error is
+set by the source-drain voltages of M1 and M2. Because the cascode holds
+V_SD(M1) = V_SG(M1) - V_SG(M3), M1 runs 26 mV to 31 mV below its saturation
+voltage, in the linear region. At tt its g_ds / I_d is 0.54/V to 0.67/V,
+about 16 times that of the plain W 4 um, L 2 um island. An M2 island carries
+the current of an M1 island times 1 + (g_ds / I_d) (V(XD) - V(YD)), so
 
 .. math::
 
-   \frac{4 I_{out}}{I_{in}} - 1
-     = \exp\left( \int_{V_{SG}}^{VDD - VM} \frac{g_{ds}}{I_d}\, dV_{SD} \right) - 1
-     \approx \frac{g_{ds}}{I_d} \left( VDD - VM - V_{SG} \right)
+   \frac{4 I_{out}}{I_{in}} - 1 \approx
+     \left( \frac{g_{ds}}{I_d} \right)_{M1} \left( V(XD) - V(YD) \right)
 
-At mid-scale VM is low and the output sits 0.30 V further from VDD than the
-diode, which makes the gain high. At full scale the two voltages nearly
-coincide. The ratio g_ds / I_d was read from operating points of a single
-island (W 4 um, L 2 um) with the kit's tt model at 27 C, at the diode's V_SG
-from the bench, and at three drain voltages from V_SG to the output's V_SD.
-Table 4 lists them.
+which is positive when YD sits below XD. V(XD), V(YD) and the g_ds and I_d of
+island XA1 were read from nominal operating points of the schematic with the
+kit's models (run R10), and Table 6 compares the result with the simulated
+error of the same run. Those simulated errors agree with the schematic runs of
+the bench (run R3) to 0.0001 %.
 
-.. table:: Table 4: Output conductance of one island at tt
+.. table:: Table 6: Gain error, hand calculation and simulation
 
-   ========== ======== ======== ========= ============ ========
-   Case       V_SG (V) V_SD (V) I_d       g_ds         g_ds/I_d
-   ========== ======== ======== ========= ============ ========
-   Mid-scale  0.61618  0.61618  6.250 uA  0.2539 uA/V  0.0406/V
-   Mid-scale  0.61618  0.76804  6.283 uA  0.1897 uA/V  0.0302/V
-   Mid-scale  0.61618  0.91989  6.309 uA  0.1520 uA/V  0.0241/V
-   Full scale 0.71326  0.71326  11.250 uA 0.3605 uA/V  0.0320/V
-   Full scale 0.71326  0.70699  11.248 uA 0.3656 uA/V  0.0325/V
-   Full scale 0.71326  0.70071  11.246 uA 0.3709 uA/V  0.0330/V
-   ========== ======== ======== ========= ============ ========
+   ======= ========== ========== ======== ======== ========== ========= ========= =====
+   Corner  Case       XD - YD    V_SD     V_DSsat  g_ds / I_d Hand      Simulated Ratio
+                                 (M1)     (M1)     (M1)
+   ======= ========== ========== ======== ======== ========== ========= ========= =====
+   tt      Mid-scale  +0.870 mV  0.302 V  0.330 V  0.668/V    +0.0581 % +0.0557 % 1.04
+   tt      Full scale -1.558 mV  0.398 V  0.429 V  0.536/V    -0.0835 % -0.0865 % 0.97
+   ss_hot  Mid-scale  +0.033 mV  0.365 V  0.393 V  0.497/V    +0.0017 % +0.0008 % 2.2
+   ss_hot  Full scale -8.621 mV  0.476 V  0.507 V  0.410/V    -0.353 %  -0.379 %  0.93
+   ff_cold Mid-scale  +1.696 mV  0.259 V  0.285 V  0.839/V    +0.142 %  +0.138 %  1.03
+   ff_cold Full scale +0.138 mV  0.346 V  0.373 V  0.637/V    +0.0088 % +0.0060 % 1.46
+   ======= ========== ========== ======== ======== ========== ========= ========= =====
 
-The integral was taken by Simpson's rule over the three points. Table 5
-compares the result with the bench's nominal tt run.
+The ratio is hand over simulated. At tt both cases agree in sign and within
+4 %, so a slip of a factor of two (0.116 % or 0.029 % at mid-scale) or a
+swapped sign would stand out. sf and fs agree within 5 % in both cases (run
+R10).
 
-.. table:: Table 5: Gain error at tt, hand calculation and simulation
+Two cases depart further. At ss_hot mid-scale the prediction is 2.2 times the
+simulated error. There XD and YD are 33 uV apart, and the conductance term of
+0.0017 % is no larger than the effect of gate current. The gate current of
+the 30 gates on RBL, 0.55 nA, reaches RBL without passing through M1 and
+takes 0.0011 % from the ratio. The ratio of the M2 and M1 drain currents
+alone is +0.0017 %, as predicted. The same gate current, 0.0013 % to
+0.0028 % at the other points,
+accounts for the smaller residue of ff_cold full scale and of the tt cases.
+At ss_hot full scale RBL falls to 0.116 V while OUT sits at 0.498 V, so M4 is
+left with 0.115 V across it and its g_ds rises to 13.5 uA/V against a g_m of
+72 uA/V. YD then sits 8.6 mV above XD, and M2 moves up its g_ds / I_d curve
+from 0.41/V to 0.45/V. The mean of the two slopes predicts -0.371 %, against
+-0.370 % in the drain currents. Gate current and the junction leakage of
+the cascode islands to the well at 125 C take the remaining 0.009 %.
 
-   ========== ============= =========== =========== =====================
-   Case       V_SD - V_SG   Hand        Simulated   Hand / simulated
-   ========== ============= =========== =========== =====================
-   Mid-scale  +0.3037 V     +0.943 %    +0.942 %    1.001
-   Full scale -0.0126 V     -0.0408 %   -0.0412 %   0.99
-   ========== ============= =========== =========== =====================
 
-Both cases agree in sign, and the ratio of hand to simulated error lies
-between 0.99 and 1.001, so a slip of a factor of two (0.47 % or 1.88 % at
-mid-scale) or a swapped sign would stand out. Note that g_ds / I_d falls
-from 0.041/V to 0.024/V across the mid-scale span, so a single value taken
-at the diode overstates the mid-scale error at 1.24 %.
-
-
-4 Simulated gain error
+5 Simulated gain error
 ======================
 
-4.1 Nominal
+5.1 Nominal
 -----------
 
-Table 6 gives the nominal figures on the schematic. The last column is the
-mid-scale error divided by its V_SD difference, and at every corner it lies
-between 0.029/V and 0.034/V, inside the range of Table 4. The nominal error
-is therefore output conductance at all five corners. It is largest at
-ff_cold, where the higher supply and the lower V_SG leave the output 0.47 V
-further from VDD than the diode at mid-scale.
+Table 7 gives the nominal figures on the extracted netlist with wire
+resistance, as sign-off uses it (run R1). The largest error is at ss_hot full
+scale, where the output cascode runs short of headroom (Section 4). The
+extraction with capacitance only (run R5) and the schematic (run R3) give
+gain_err_pct within 0.05 % of these at every corner.
 
-.. table:: Table 6: Nominal gain error per corner
+.. table:: Table 7: Nominal gain error per corner, extracted
 
-   ======= ====== ============ ========= ============ ========= ============ =========
-   Corner  VDD    V_SD - V_SG  Error     V_SD - V_SG  Error     gain_err_pct Error per
-           (V)    mid (V)      mid (%)   full (V)     full (%)  (%)          volt, mid
-   ======= ====== ============ ========= ============ ========= ============ =========
-   tt      1.20   +0.304       +0.942    -0.013       -0.041    0.942        0.031/V
-   ss_hot  1.08   +0.153       +0.446    -0.180       -0.652    0.652        0.029/V
-   ff_cold 1.32   +0.472       +1.609    +0.167       +0.554    1.609        0.034/V
-   sf      1.20   +0.329       +1.054    +0.013       +0.044    1.054        0.032/V
-   fs      1.20   +0.279       +0.843    -0.037       -0.117    0.843        0.030/V
-   ======= ====== ============ ========= ============ ========= ============ =========
+   ======= ====== ======== ========= ============ ======== =========
+   Corner  VDD    Error    Error     gain_err_pct RBL, mid RBL, full
+                  mid (%)  full (%)  (%)          (V)      (V)
+   ======= ====== ======== ========= ============ ======== =========
+   tt      1.20 V +0.088   -0.042    0.088        0.458    0.316
+   ss_hot  1.08 V +0.024   -0.349    0.349        0.283    0.115
+   ff_cold 1.32 V +0.180   +0.062    0.180        0.643    0.517
+   sf      1.20 V +0.099   -0.032    0.099        0.485    0.343
+   fs      1.20 V +0.078   -0.050    0.078        0.434    0.292
+   ======= ====== ======== ========= ============ ======== =========
 
-4.2 Mismatch
+5.2 Mismatch
 ------------
 
-Table 7 gives the 30 mismatch samples at each corner. Row gain_err is not
-met on the schematic. The worst sample is 3.16 % at ff_cold (sample 18), and
-every corner has samples above 1.0 %. ff_cold and sf fail at their nominal
-points already (1.61 % and 1.05 %). At tt, ss_hot and fs a nominal error of
-0.65 % to 0.94 % and a mismatch sigma of 0.30 % to 0.45 % together exceed
-the limit. Sample 18 is the worst at every corner, about three sigma above
-the mean.
+Table 8 gives 30 mismatch samples at each corner on the same netlist (run
+R2). Row gain_err is met, with the worst sample at 0.635 % (ss_hot sample 11)
+and 150 values from 0.041 % to 0.635 %. The stretch row gain_err_goal is
+missed by three ss_hot samples. The sign-off run with wire resistance (run S2)
+gave the same worst value and sample. With capacitance only the worst sample
+is 0.667 % (ss_hot sample 11, 150 values from 0.049 % to 0.667 %, six over
+0.5 %), in run R5 and in the sign-off run S1.
 
-.. table:: Table 7: Gain error over 30 mismatch samples
+.. table:: Table 8: Gain error over 30 mismatch samples, extracted
 
-   ======= ========== ========== ========== ========== ========== ========= ========
-   Corner  Mean mid   Sigma mid  Mean full  Sigma full Least      Worst     Samples
-           (%)        (%)        (%)        (%)        gain_err   gain_err  over 1 %
-                                                       (%)        (%)
-   ======= ========== ========== ========== ========== ========== ========= ========
-   tt      +0.956     0.448      -0.036     0.347      0.484      2.306     14
-   ss_hot  +0.455     0.383      -0.650     0.299      0.582      1.604     5
-   ff_cold +1.628     0.509      +0.563     0.388      0.529      3.161     27
-   sf      +1.068     0.450      +0.050     0.348      0.429      2.424     16
-   fs      +0.856     0.447      -0.111     0.347      0.500      2.203     11
-   ======= ========== ========== ========== ========== ========== ========= ========
+   ======= ========= ========= ========= ========= ========= ========= ====== =========
+   Corner  Mean mid  Sigma mid Mean full Sigma     Least     Worst     Worst  Samples
+           (%)       (%)       (%)       full (%)  gain_err  gain_err  sample over 0.5 %
+                                                   (%)       (%)
+   ======= ========= ========= ========= ========= ========= ========= ====== =========
+   tt      +0.050    0.186     -0.067    0.144     0.064     0.384     11     0
+   ss_hot  -0.008    0.165     -0.369    0.127     0.190     0.635     11     3
+   ff_cold +0.136    0.204     +0.033    0.156     0.041     0.499     6      0
+   sf      +0.060    0.186     -0.057    0.144     0.057     0.389     21     0
+   fs      +0.040    0.186     -0.076    0.145     0.072     0.395     11     0
+   ======= ========= ========= ========= ========= ========= ========= ====== =========
 
-The gain sigma at tt full scale, 0.35 %, is above the 0.27 % per mirror that
-the matching budget carries (Architecture, Section 7.2). The tool and kit
-observations give 0.27 % for a 2:8 mirror of the same islands, whose output
-has eight islands rather than two.
+The full-scale sigma of 0.13 % to 0.16 % is below the 0.27 % per mirror that
+the matching budget carries (Architecture, Section 7.2).
 
 
-5 Planted fault
+5.3 Crossings
+-------------
+
+The bench was run once, nominal and outside CI, at the two crossings of
+temperature and supply that the ranges allow. The resistor crossings do not
+apply, because the bench loads the mirror with an ideal resistor. Table 8a
+gives the results on the extracted netlist with wire resistance (runs X1 and
+X2). The mirror meets the row at both, and RBL at full scale falls to 0.18 V
+at ss and -40 C, the lowest of any point run.
+
+.. table:: Table 8a: Gain error at the crossings, extracted
+
+   ================== ====== ======== ========= ============ ======== =========
+   Crossing           VDD    Error    Error     gain_err_pct RBL, mid RBL, full
+                             mid (%)  full (%)  (%)          (V)      (V)
+   ================== ====== ======== ========= ============ ======== =========
+   ss, -40 C          1.08 V +0.048   -0.134    0.134        0.306    0.183
+   ff, 125 C          1.08 V +0.060   -0.268    0.268        0.393    0.226
+   ================== ====== ======== ========= ============ ======== =========
+
+
+6 Planted fault
 ===============
 
 The fault ``readout_finger_missized`` narrows output island XB1 from 4 um to
-3.5 um. At tt it gives the figures in Table 8.
+3.5 um in layout and schematic, so the drawn widths give -6.25 %. Table 9
+gives the figures on the extracted netlist of the patched layout (run R6).
 
-.. table:: Table 8: Gain error with XB1 at 3.5 um, tt
+.. table:: Table 9: Gain error with XB1 at 3.5 um, extracted
 
-   ======================= ========== ========== ============
-   Run                     Mid (%)    Full (%)   gain_err_pct
-   ======================= ========== ========== ============
-   Nominal                 -5.002     -5.887     5.887
-   30 samples, range                             4.88 to 6.65
-   ======================= ========== ========== ============
+   ================ ======== ========= ============= ==========
+   Extraction       Mid, tt  Full, tt  gain_err_pct, Samples
+                    (%)      (%)       30 samples at over 1 %
+                                       5 corners (%)
+   ================ ======== ========= ============= ==========
+   Wire resistance  -5.697   -5.813    5.44 to 6.31  150 of 150
+   Capacitance only -5.733   -5.863    5.50 to 6.35  150 of 150
+   ================ ======== ========= ============= ==========
 
-At the full-scale bias a 3.5 um island carries 0.881 of a 4 um island's
-current rather than 7/8, so the output falls by 5.94 % at equal VM, and the
-lower VM (0.470 V) returns about 0.1 % through the output conductance. The
-fault moves gain_err by about five times the limit. Note that the fault
-counts as caught only once the clean cell meets the row.
+The worst sample is ss_hot sample 11 with both extractions, and the sign-off
+run S1 caught the fault at 6.35 % there. The least of the 150 faulty
+samples, 5.44 %, is more than five times the limit of gain_err.
 
 
-6 Runs
+7 Risks
+=======
+
+The diode-node time constant of 20.9 ns at ss_hot (Table 3) threatens row
+t_mac_dec. Three time constants alone exceed its 50 ns, and the wiring of the
+column adds to the device capacitance of Table 3. The row stays pending until
+the decision bench measures it.
+
+The L 4 um mirror islands need a larger V_SG than the L 2 um islands of the
+starting point, so RBL sits lower. At the column's own full-scale currents
+(18 units of 5 uA at tt, 2.3 uA at ss_hot and 8 uA at ff_cold) RBL is 0.32 V,
+0.33 V and 0.38 V, against 0.49 V, 0.46 V and 0.58 V with the plain W 4 um,
+L 2 um mirror (run R12). The read devices of the bit cells run in the linear
+region, so the unit current, the compression c and the headroom of the
+Architecture (Sections 5.1, 7.1 and 7.4) must be recomputed for the lower
+RBL.
+
+The bench holds the unit current at 5 uA, so it does not reach the column's
+ff_cold full scale of 144 uA, where VM is 0.79 V. There M4 is left with
+0.09 V, and a nominal run gives -0.55 % against -0.94 % for the plain W 4 um,
+L 2 um mirror (run R12). If the ff_cold full-scale sigma of Table 8 holds
+there, that point lies near 1.0 % at three sigma.
+
+
+8 Runs
 ======
 
-The figures above come from the runs in Table 9. The signoff runs were made
-from the project's root with OMP_NUM_THREADS=1, and the fault runs from a
-copy of the project with the fault's patch applied (``patch -p1``). The
-single-island decks of Section 7 were run in a scratch folder beside a copy
-of the kit's ``.spiceinit``, with PDK=ihp-sg13g2.
+The figures above come from the runs in Table 10, all dated 2026-12-25. The
+signoff sim runs were made from the project's root, or from a scratch copy of
+it where the table says so, each with its own ``--out`` folder. The ngspice
+decks were run in a scratch folder beside a copy of the kit's ``.spiceinit``,
+with PDK=ihp-sg13g2 and one thread each.
 
-.. table:: Table 9: Runs
+.. table:: Table 10: Runs
 
-   ========= ======================================================================================== ==========
-   Tables    Command                                                                                  Date
-   ========= ======================================================================================== ==========
-   5, 6      ``signoff sim signoff/cim_column.toml readout_gain --schematic --corner C --samples 0``  2026-12-25
-   7         ``signoff sim signoff/cim_column.toml readout_gain --schematic --corner C --samples 30`` 2026-12-25
-   4, 5      ``ngspice -b finger_gds.sp``                                                             2026-12-25
-   8         ``signoff sim ... --corner tt --samples 0``, then ``--samples 30``, on the fault copy    2026-12-25
-   Section 5 ``ngspice -b narrow_island.sp``                                                          2026-12-25
-   ========= ======================================================================================== ==========
+   === ================================================================ ============================================
+   Run Command                                                          Netlist
+   === ================================================================ ============================================
+   S1  ``signoff run signoff/cim_column.toml``                          extracted, capacitance only, with the fault
+   S2  ``signoff run signoff/cim_column.toml --only lvs,pex,spec``      extracted, wire resistance
+   R1  ``signoff sim signoff/cim_column.toml readout_gain               extracted, wire resistance
+       --samples 0``
+   R2  ``signoff sim signoff/cim_column.toml readout_gain               extracted, wire resistance
+       --samples 30``
+   R3  ``signoff sim signoff/cim_column.toml readout_gain               schematic
+       --schematic --samples 0``
+   R4  ``signoff sim signoff/cim_column.toml readout_gain               schematic
+       --schematic --samples 30 --seed S``, S from 0 to 4
+   R5  ``signoff sim signoff/cim_column.toml readout_gain               extracted, capacitance only, in a copy with
+       --samples 0``, then ``--samples 30``                             parasitics "c"
+   R6  ``signoff sim signoff/cim_column.toml readout_gain               extracted, in a copy with the fault's patch
+       --samples 0``, then ``--samples 30``                             and ``make cells``, parasitics "rc" and "c"
+   R7  ``signoff sim signoff/cim_column.toml readout_gain               extracted, capacitance only, in a copy of
+       --samples 30``                                                   commit 48c96ed (plain mirror) after
+                                                                        ``make cells``
+   R8  ``signoff sim signoff/cim_column.toml readout_gain               schematic of each attempt, in copies
+       --schematic --samples 0``, then ``--samples 30 --seed S``
+   R9  ``ngspice -b d_C_wW_lL.sp``, 105 decks                           plain mirror, W 3, 4, 5, 6, 8, 10 and 12 um,
+                                                                        L 2, 3 and 4 um, R_L 22.2, 25 and 28 kohm
+   R10 ``ngspice -b op_C.sp``, ``leak_C.sp``, ``m2_ss_hot.sp``,         schematic with XD and YD as ports
+       ``bulk_ss_hot.sp``
+   R11 ``ngspice -b tau_M.sp``                                          each mirror of Table 3
+   R12 ``ngspice -b col_C_M.sp``, ``col_ff_cold_probe.sp``              cascoded and plain W 4 um, L 2 um mirrors
+   R13 ``ngspice -b finger_gds.sp``                                     one W 4 um, L 2 um island
+   X1  ``signoff sim signoff/cim_column.toml readout_gain               extracted, wire resistance
+       --corner ss_hot --at temp=-40 --samples 0``
+   X2  ``signoff sim signoff/cim_column.toml readout_gain               extracted, wire resistance
+       --corner ff_cold --at temp=125 --at vdd=1.08 --samples 0``
+   === ================================================================ ============================================
 
-C stands for each of tt, ss_hot, ff_cold, sf and fs.
+C stands for a corner and M for a mirror. The plain mirrors of runs R8, R9,
+R11 and R12 have eight diode and two output islands. The ngspice decks use
+the kit's cornerMOSlv sections with the temperature and VDD of each corner
+(Architecture, Section 2).
 
-
-7 Single-island decks
-=====================
-
-The deck that gave Table 4 is listed below. The diode's V_SG and the
-output's V_SD are the bench's tt nominal values.
+The hand calculation of Section 4 comes from the deck below, one for each
+corner. ``mirror_probe.spice`` holds the schematic of ``readout_mirror`` with
+XD and YD added as ports.
 
 .. code-block:: spice
 
-   read-out finger gds/Id along VSD at the diode's VSG, tt
+   read-out mirror operating point at tt, XD and YD probed
    .lib cornerMOSlv.lib mos_tt
+   .include mirror_probe.spice
    .options num_threads=1 reltol=1e-4
    .temp 27
-   Vs S 0 1.2
-   Vg S G 0.61618
-   Vd S D 0.61618
-   X1 D G S S sg13_lv_pmos w=4u l=2u ng=1
+
+   Vdd VDD 0 1.2
+   Vin RBL SINK 0
+   Iin SINK 0 DC 50u
+   xdut RBL OUT VDD XD YD readout_mirror_probe
+   Vsense OUT LOAD 0
+   Rload LOAD 0 22.2k
+
    .control
-   foreach vsg 0.61618 0.71326
-     alter Vg dc = $vsg
-     if $vsg < 0.7
-       set drains = ( 0.61618 0.76804 0.91989 )
-     else
-       set drains = ( 0.71326 0.70699 0.70071 )
-     end
-     foreach vsd $drains
-       alter Vd dc = $vsd
-       op
-       let ratio = @n.x1.nsg13_lv_pmos[gds] / @n.x1.nsg13_lv_pmos[ids]
-       echo "vsg $vsg vsd $vsd id $&@n.x1.nsg13_lv_pmos[ids] gds $&@n.x1.nsg13_lv_pmos[gds] gds_over_id $&ratio"
-     end
+   foreach iin 50u 90u
+     alter Iin dc = $iin
+     op
+     let err = 100 * (4 * i(Vsense) / i(Vin) - 1)
+     let g1 = @n.xdut.xa1.nsg13_lv_pmos[gds] / @n.xdut.xa1.nsg13_lv_pmos[ids]
+     let dxy = v(XD) - v(YD)
+     let pred = 100 * g1 * dxy
+     echo "iin $iin xd $&v(XD) yd $&v(YD) gds_over_id $&g1"
+     echo "predicted_pct $&pred simulated_pct $&err"
    end
    .endc
    .end
 
-The narrow-island figure of Section 5 comes from the same set-up with two
-islands, W 4 um and W 3.5 um, side by side at V_SG 0.71326 V and V_SD
-0.70071 V, and the ratio of their ``ids``.
+The time constants of Table 3 come from the same set-up at ss_hot (mos_ss,
+125 C, 1.08 V) with the input source replaced by ``Iin RBL 0 DC 5.75u AC 1``,
+an AC sweep of V(RBL), and 1 / (2 pi f) at the frequency where V(RBL) has
+fallen to 1/sqrt(2) of its low-frequency value.
