@@ -334,3 +334,304 @@ with the lowest margin in the nominal run at that corner, taken in every
 sample of that corner. The other cases are printed as separate figures
 named by their case. The rule is carried by the ``mac_margin`` bench, which
 is not built yet.
+
+
+3 Review of the self-cascoded read-out mirror
+=============================================
+
+The change to Section 5.3 of the Architecture replaces the plain 4:1 read-out
+mirror by a self-cascoded one (``netlist/readout_mirror.spice``). The mirror
+row holds eight diode-side islands of W 4 um, L 4 um (M1, drain XD) and two
+output islands (M2, drain YD). The cascode row holds sixteen diode-side
+islands of W 12 um, L 0.6 um (M3, from XD to RBL) and four output islands
+(M4, from YD to OUT). Every gate sits on RBL and every bulk on VDD. The change
+was worked through the column's own conditions by simulation, with the runs
+of Table 9, and the plain mirror of 8:2 islands of W 4 um, L 2 um was run
+beside it in the same decks.
+
+The column decks hold both bitlines. Each bitline carries 21 read ports, each
+modelled as the read port of Section 5.1 of the Architecture (two
+sg13_lv_nmos of W 0.40 um, L 4.00 um in series, the data gate on VDD), and
+20 fF of wire. The reference half cell is two such ports in series. Each
+mirror output drives an ideal 22.2 kohm R_L and 0.5 pF of comparator input.
+The ports set their own current, so the unit current follows RBL, and at
+full scale it comes to 8.4 uA at ff_cold, 4.7 uA at tt and 2.4 uA at ss_hot
+(run D1). The transient decks use the extracted read-out mirror of run S1
+(Magic, with wire resistance and coupling capacitance). The comparator is not
+drawn, so every decision time below ends at its input and leaves out its
+clock-to-DOUT delay, which can only add. The decks and the Python script that
+wrote them (Python 3.11, ngspice-45, one thread a run) are scratch files in a
+temporary folder and are not kept in the repository.
+
+Two figures quoted with the change were checked first. The time constant of
+the diode node at 2.5 units at ss_hot (5.75 uA, mirror alone) is 20.9 ns on
+the schematic and 22.4 ns extracted, against 5.1 ns for the plain mirror
+(run A1), so that figure holds. The worst gain error over 150 samples on the
+extracted cell is 0.635 % (ss_hot, sample 11, run S1), not 0.67 %. The
+premise of the change does not hold, because M1 is not saturated in any case
+at any condition, and the gain figure is met only at the bench's fixed 5 uA
+unit. Table 6 lists the faults found.
+
+.. table:: Table 6: Faults of the self-cascoded read-out mirror
+
+   +-----+----------------------------------------+----------+--------------------------------------+------------------------+
+   | No. | Failing case                           | Severity | Fix proposed or reason for none      | Covered by             |
+   +=====+========================================+==========+======================================+========================+
+   | 1   | t_mac_dec is out of reach. In the case | serious  | Take the cascode gates off RBL and   | mac_decision, case     |
+   |     | (16, 0) to (0, 0) VM - VR settles      |          | bring the diode node back near the   | (16, 0) to (0, 0),     |
+   |     | below -1.5 mV only 73.8 ns after the   |          | plain mirror's 5 ns. On the          | t_dec_ns at 5 corners. |
+   |     | RWL edge at ss_hot, 55.7 ns at tt and  |          | schematic at ss_hot, M1 and M2 at L  | Until it is built, the |
+   |     | 53.8 ns at ss, -40 C, 1.08 V, before   |          | 2 um with the same cascode row still | decks of run T1.       |
+   |     | any comparator delay (run T1,          |          | give 53.0 ns, and with an 8:2        |                        |
+   |     | extracted mirror). The plain mirror    |          | cascode row 48.9 ns before the       |                        |
+   |     | takes 44.1 ns at ss_hot. With only     |          | comparator delay (run D3), so the    |                        |
+   |     | 0.05 pF on OUT the cascoded mirror     |          | cascode gate area on RBL must go,    |                        |
+   |     | still takes 55.0 ns (run T2), so the   |          | for example to cascodes biased from  |                        |
+   |     | diode node alone misses the 50 ns row. |          | a separate low-current bias. This    |                        |
+   |     | The reversal (15, 15) to (16, 15)      |          | fix is proposed and not simulated.   |                        |
+   |     | reaches +1.5 mV after 27.2 ns at       |          | The output pole R_L x 0.5 pF (11.1   |                        |
+   |     | ss_hot, and the strobe level of        |          | ns) must be budgeted as well,        |                        |
+   |     | Section 2.1 with the read-out sigma of |          | because it alone holds the plain     |                        |
+   |     | Section 3.3 (1.5 mV + 3 x 0.71 mV,     |          | mirror at 44.1 ns (26.1 ns with 0.25 |                        |
+   |     | about 3.7 mV) after 46.9 ns (run T1).  |          | pF, run T2).                         |                        |
+   +-----+----------------------------------------+----------+--------------------------------------+------------------------+
+   | 2   | gain_err is missed at the column's own | serious  | Drive readout_gain through 10 and 18 | gain_err with the      |
+   |     | full scale at ff_cold. With 18 read    |          | read ports of the bit cell at each   | bench so changed. The  |
+   |     | ports on RBL the bitline carries 151   |          | corner, so both cases sit on the     | crossing ff with wcs   |
+   |     | uA (8.4 uA a unit at RBL = 0.365 V)    |          | column's own input and load line.    | resistors (Section 9.6 |
+   |     | and VM reaches 0.828 V. M4 then leaves |          | Give the output its headroom back.   | of the Architecture).  |
+   |     | saturation (V_SD 0.060 V against vdss  |          | At ff_cold VM must stay below VDD -  |                        |
+   |     | 0.136 V) and the gain error is -1.31 % |          | V_SD(M2) - vdss(M4), about 0.75 V,   |                        |
+   |     | (run D1). On the extracted cell with   |          | at 18.5 units. An R_L of 18.5 kohm   |                        |
+   |     | an ideal input it is 0.50 % at 8.0 uA  |          | gives -0.25 % at ff_cold full scale  |                        |
+   |     | a unit, 0.79 % at 8.2 uA and 1.27 % at |          | and 3.56 mV of half-unit signal at   |                        |
+   |     | 8.4 uA (run S2), and the worst of 30   |          | ss_hot (run D2). The bench's ideal   |                        |
+   |     | samples at 8.0 uA is 0.76 % (run S3).  |          | R_L leaves out the rppd corner, and  |                        |
+   |     | The bench cannot see this, because it  |          | a wcs resistor raises VM further.    |                        |
+   |     | holds the unit at 5 uA at every        |          |                                      |                        |
+   |     | corner. That puts ff_cold full scale   |          |                                      |                        |
+   |     | at VM = 0.50 V, and ss_hot full scale  |          |                                      |                        |
+   |     | at 90 uA with RBL at 0.115 V, a state  |          |                                      |                        |
+   |     | the column never reaches (run S1).     |          |                                      |                        |
+   +-----+----------------------------------------+----------+--------------------------------------+------------------------+
+   | 3   | The self-cascode lowers RBL. M1 runs   | moderate | Rewrite Sections 5.1 and 7.4 of the  | mac_margin at 5        |
+   |     | 20 mV to 31 mV below its saturation    |          | Architecture with the figures of the | corners and its        |
+   |     | voltage in every case at every         |          | mirror that fault 1 leads to, and    | crossing runs, with    |
+   |     | condition (V_SD 0.387 V against vdss   |          | print RBL at full scale in           | RBL printed.           |
+   |     | 0.418 V at tt full scale), and         |          | mac_margin. No row fails at the slow |                        |
+   |     | V_SG(M3) exceeds V_T(M1) by 0.09 V to  |          | crossing itself, where the half-unit |                        |
+   |     | 0.17 V at full scale. RBL is VDD -     |          | signal is 6.3 mV (run D1).           |                        |
+   |     | V_SG(M1), and M1 is twice as long as   |          |                                      |                        |
+   |     | the plain diode, so RBL at full scale  |          |                                      |                        |
+   |     | falls from 0.425 V to 0.320 V at       |          |                                      |                        |
+   |     | ss_hot and from 0.327 V to 0.234 V at  |          |                                      |                        |
+   |     | ss, -40 C, 1.08 V (0.231 V on RBLR at  |          |                                      |                        |
+   |     | 18.5 units), below the 0.3 V to 0.5 V  |          |                                      |                        |
+   |     | of Section 5.1 (run D1).               |          |                                      |                        |
+   +-----+----------------------------------------+----------+--------------------------------------+------------------------+
+   | 4   | The bitline compression is worse than  | moderate | None needed for dec_margin now. The  | dec_margin             |
+   |     | the 0.75 to 0.8 of Section 7.1. At     |          | cascoded mirror matches better       | (mac_margin, 20        |
+   |     | full scale c is 0.655 at ss_hot, 0.606 |          | (Section 3.3), so the read-out sigma | samples at 5 corners). |
+   |     | at tt and 0.568 at ff_cold, against    |          | comes to about 0.71 mV and the       |                        |
+   |     | 0.796, 0.767 and 0.737 for the plain   |          | margin to 4.27 - 3 x 0.71 = 2.1 mV.  |                        |
+   |     | mirror (run D1). A hand check at       |          | Sections 7.1 and 7.2 must carry the  |                        |
+   |     | ss_hot gives g_d / (g_d + N g_cell) =  |          | new figures. The fix of fault 2      |                        |
+   |     | 186 / (186 + 93) uA/V = 0.67 (runs A1  |          | lowers the signal to about 3.6 mV,   |                        |
+   |     | and C1). The half-unit signal at       |          | which leaves about 1.8 mV.           |                        |
+   |     | ss_hot full scale is 4.27 mV, against  |          |                                      |                        |
+   |     | 6.28 mV for the plain mirror and the   |          |                                      |                        |
+   |     | 4.7 mV design point.                   |          |                                      |                        |
+   +-----+----------------------------------------+----------+--------------------------------------+------------------------+
+   | 5   | The gain report describes the old      | minor    | Rewrite the report for the cell      | The report's           |
+   |     | cell. ``doc/readout_gain.rst`` lists   |          | under sign-off, with the hand check  | comparison table.      |
+   |     | the diode islands as W 4 um, L 2 um    |          | of the gain against the ratio of     |                        |
+   |     | with drain RBL, and its hand           |          | drawn widths (Architecture, Section  |                        |
+   |     | calculation is of the plain mirror's   |          | 9.1).                                |                        |
+   |     | output conductance, so the cascoded    |          |                                      |                        |
+   |     | gain figure has no hand check. Section |          |                                      |                        |
+   |     | 5.3 of the Architecture still gives L  |          |                                      |                        |
+   |     | 2.00 um and about 1.1 pF on the diode  |          |                                      |                        |
+   |     | node.                                  |          |                                      |                        |
+   +-----+----------------------------------------+----------+--------------------------------------+------------------------+
+
+
+3.1 Figures of the column
+-------------------------
+
+Table 7 gives the full-scale state of the column with both mirrors. RBL and c
+are those of the case (16, 15), the signal is the smallest of abs(VM - VR)
+over (15, 15), (16, 15) and (16, 16), and the gain error is 4 I_out / I_in - 1
+of the compute side at (16, 15), on the column's own load line.
+
+.. table:: Table 7: Column at full scale, cascoded and plain mirror (run D1)
+
+   +-------------------+-----------+----------+-----------+---------+-----------+----------+-----------+
+   | Condition         | RBL,      | RBL,     | c,        | c,      | Signal,   | Signal,  | Gain      |
+   |                   | cascoded  | plain    | cascoded  | plain   | cascoded  | plain    | error,    |
+   |                   | (V)       | (V)      |           |         | (mV)      | (mV)     | cascoded  |
+   |                   |           |          |           |         |           |          | (%)       |
+   +===================+===========+==========+===========+=========+===========+==========+===========+
+   | tt                | 0.333     | 0.453    | 0.606     | 0.767   | 7.84      | 12.05    | -0.06     |
+   +-------------------+-----------+----------+-----------+---------+-----------+----------+-----------+
+   | ss_hot            | 0.320     | 0.425    | 0.655     | 0.796   | 4.27      | 6.28     | +0.02     |
+   +-------------------+-----------+----------+-----------+---------+-----------+----------+-----------+
+   | ff_cold           | 0.365     | 0.509    | 0.568     | 0.737   | 9.45      | 8.55     | -1.31     |
+   +-------------------+-----------+----------+-----------+---------+-----------+----------+-----------+
+   | sf                | 0.356     | 0.481    | 0.631     | 0.800   | 8.26      | 12.40    | -0.06     |
+   +-------------------+-----------+----------+-----------+---------+-----------+----------+-----------+
+   | fs                | 0.313     | 0.428    | 0.587     | 0.739   | 7.46      | 11.70    | -0.06     |
+   +-------------------+-----------+----------+-----------+---------+-----------+----------+-----------+
+   | ss, -40 C, 1.08 V | 0.234     | 0.327    | 0.576     | 0.741   | 6.31      | 10.15    | -0.08     |
+   +-------------------+-----------+----------+-----------+---------+-----------+----------+-----------+
+   | ff, 125 C, 1.08 V | 0.364     | 0.482    | 0.653     | 0.798   | 5.57      | 8.20     | +0.01     |
+   +-------------------+-----------+----------+-----------+---------+-----------+----------+-----------+
+
+
+Table 8 gives the time from the 50 % point of the control edge until VM - VR
+holds the right sign with 1.5 mV, from each prior state, with the extracted
+cascoded mirror at four conditions and the plain mirror at ss_hot. In the
+last case PED and HALF rise from the state without current (RBL at 0.954 V at
+ss_hot) with every RWL low.
+
+.. table:: Table 8: Time to 1.5 mV at the comparator input, ns (run T1)
+
+   +---------------------------+---------+---------+---------+-------------------+----------+
+   | Case                      | ss_hot  | tt      | ff_cold | ss, -40 C, 1.08 V | Plain,   |
+   |                           |         |         |         |                   | ss_hot   |
+   +===========================+=========+=========+=========+===================+==========+
+   | (15, 15) to (16, 15)      | 27.2    | 19.3    | 19.2    | 19.4              | 15.5     |
+   +---------------------------+---------+---------+---------+-------------------+----------+
+   | (16, 15) to (16, 16)      | 27.3    | 19.4    | 19.9    | 19.4              | 15.6     |
+   +---------------------------+---------+---------+---------+-------------------+----------+
+   | (16, 0) to (0, 0)         | 73.8    | 55.7    | 48.6    | 53.8              | 44.1     |
+   +---------------------------+---------+---------+---------+-------------------+----------+
+   | (0, 0) to (1, 0)          | 37.3    | 25.2    | 19.9    | 24.4              | 17.2     |
+   +---------------------------+---------+---------+---------+-------------------+----------+
+   | (1, 0) to (0, 0)          | 36.1    | 24.3    | 18.9    | 23.3              | 16.7     |
+   +---------------------------+---------+---------+---------+-------------------+----------+
+   | PED and HALF rise, (0, 0) | 44.9    | 26.9    | 17.4    | 30.5              | 12.3     |
+   +---------------------------+---------+---------+---------+-------------------+----------+
+
+
+3.2 Disposition
+---------------
+
+Each fault of Table 6 was handled as Table 8a lists. The plain mirror cannot
+meet gain_err (Read-out mirror gain, Sections 2.1 and 2.2) and the cascoded
+mirror cannot meet t_mac_dec (Table 8), so the choice between them, or a
+cascode biased apart from RBL, is left to the issue that builds the column,
+where t_mac_dec is first measured. Until then the cascoded mirror stands,
+because it meets the binding row of its own cell.
+
+.. table:: Table 8a: Disposition of the faults of Table 6
+
+   +-----+----------------------------------------------------------------------------+
+   | No. | Disposition                                                                |
+   +=====+============================================================================+
+   | 1   | Open. Row t_mac_dec stays on the pending list with this case in its        |
+   |     | reason. No fix was simulated in the project.                               |
+   +-----+----------------------------------------------------------------------------+
+   | 2   | Kept as the project's own stretch row gain_err_ports, whose bench          |
+   |     | ``readout_gain_ports`` feeds each mirror from 10 and 18 read ports of the  |
+   |     | bit cell at every corner. The sign-off run                                 |
+   |     | ``signoff run signoff/cim_column.toml`` of 2026-12-25 printed it missed at |
+   |     | 1.72 % (ff_cold sample 28), with 30 of 150 samples over 1.0 %, all at      |
+   |     | ff_cold. The bench of row gain_err keeps the 5 uA unit that its issue      |
+   |     | sets. R_L belongs to the column and was not changed.                       |
+   +-----+----------------------------------------------------------------------------+
+   | 3   | Open. The Architecture is not the project's to edit. The mac_margin bench  |
+   |     | is to print RBL at full scale.                                             |
+   +-----+----------------------------------------------------------------------------+
+   | 4   | Open, for the dec_margin bench, which is not built yet.                    |
+   +-----+----------------------------------------------------------------------------+
+   | 5   | Mended. Read-out mirror gain now describes the cascoded cell, with a hand  |
+   |     | calculation of its gain error from V(XD) - V(YD) and g_ds / I_d of M1 in   |
+   |     | its Section 4.                                                             |
+   +-----+----------------------------------------------------------------------------+
+
+
+3.3 Checked and found sound
+---------------------------
+
+The matching of the two read-out mirrors is better than the budget. The gain
+sigma of one mirror at full scale is 0.177 % at ss_hot with 2.3 uA units
+(run S4), 0.118 % at ff_cold with 8 uA units (run S3) and 0.127 % to 0.156 %
+at the five corners with 5 uA units (run S1), against 0.27 % in Section 7.2 of
+the Architecture. Two mirrors at ss_hot then give 0.25 % of VM = 0.237 V, or
+0.59 mV at the comparator against the 0.87 mV of the budget. With the cell
+term scaled by c and VM (0.31 mV) and the resistor pair (0.24 mV), the
+read-out sigma is about 0.71 mV. The worst gain error over 30 samples at
+ss_hot with 2.3 uA units is 0.47 % (run S4).
+
+Start-up from the state without current is sound. With PED, HALF and every
+RWL low the mirror carries only leakage (RBL at 0.954 V, XD at 0.986 V at
+ss_hot). When PED and HALF rise, the column reaches the (0, 0) answer with
+1.5 mV after 44.9 ns at ss_hot (Table 8) and settles at the DC values of run
+D1, so no state without current holds, and a pedestal lead of one decision
+time covers it.
+
+At the crossing ff, 125 C, 1.08 V the output stays saturated (M4 at V_SD
+0.395 V against vdss 0.157 V at full scale), the gain error is +0.01 % and
+RBL is 0.364 V (run D1). At mid-scale the gain error on the column's own
+load line stays within 0.1 % at every condition of Table 7 (run D1).
+
+
+3.4 Runs
+--------
+
+The figures of this section come from the runs in Table 9. The signoff runs
+were made from the project's root with OMP_NUM_THREADS=1 and wrote into a
+scratch folder. The ngspice runs used the kit's ``cornerMOSlv.lib`` sections
+named by each condition, beside a copy of the kit's ``.spiceinit``, with
+PDK=ihp-sg13g2.
+
+.. table:: Table 9: Runs of the review of the self-cascoded mirror
+
+   +------+----------------------------------------------+------------------------------------------+
+   | Run  | Command or deck                              | Conditions                               |
+   +======+==============================================+==========================================+
+   | S1   | ``signoff sim signoff/cim_column.toml        | Extracted cell, 5 corners, 30 samples    |
+   |      | readout_gain --samples 30 -j 4``             | each, 5 uA unit                          |
+   +------+----------------------------------------------+------------------------------------------+
+   | S2   | ``signoff sim ... --corner ff_cold --samples | Extracted cell, unit current swept at    |
+   |      | 0 --at unit=7.5u,7.8u,8u,8.2u,8.4u``         | ff_cold                                  |
+   +------+----------------------------------------------+------------------------------------------+
+   | S3   | ``signoff sim ... --corner ff_cold --samples | Extracted cell, 30 samples at ff_cold, 8 |
+   |      | 30 -j 4 --at unit=8u``                       | uA unit                                  |
+   +------+----------------------------------------------+------------------------------------------+
+   | S4   | ``signoff sim ... --corner ss_hot --samples  | Extracted cell, 30 samples at ss_hot,    |
+   |      | 30 -j 4 --at unit=2.3u``                     | 2.3 uA unit                              |
+   +------+----------------------------------------------+------------------------------------------+
+   | A1   | ngspice AC, mirror alone at ss_hot           | 5.75 uA and 41.4 uA into RBL, 22.2 kohm  |
+   |      |                                              | and 0.5 pF on OUT, corner of the         |
+   |      |                                              | impedance at RBL. Schematic, extracted   |
+   |      |                                              | and plain mirror                         |
+   +------+----------------------------------------------+------------------------------------------+
+   | C1   | ngspice DC, one read port                    | RBL swept from 0.1 V to 0.8 V at the 5   |
+   |      |                                              | corners and both crossings               |
+   +------+----------------------------------------------+------------------------------------------+
+   | D1   | ngspice DC, both bitlines                    | Cases (0, 0), (1, 0), (8, 8), (9, 8),    |
+   |      |                                              | (15, 15), (16, 15), (16, 16) at the 5    |
+   |      |                                              | corners and the crossings ss, -40 C,     |
+   |      |                                              | 1.08 V and ff, 125 C, 1.08 V. Schematic  |
+   |      |                                              | and plain mirror, with the operating     |
+   |      |                                              | points of M1 to M4. c from a 50 nA step  |
+   |      |                                              | into RBL                                 |
+   +------+----------------------------------------------+------------------------------------------+
+   | D2   | ngspice DC, as D1                            | R_L of 18.5 kohm and 20 kohm at ff_cold  |
+   |      |                                              | and ss_hot                               |
+   +------+----------------------------------------------+------------------------------------------+
+   | D3   | ngspice DC, AC and transient, as D1, A1 and  | M1 and M2 at L 2 um with the 16:4 and    |
+   |      | T1                                           | with an 8:2 cascode row. DC at tt,       |
+   |      |                                              | ss_hot, ff_cold and ss, -40 C, 1.08 V.   |
+   |      |                                              | AC and the case (16, 0) to (0, 0) at     |
+   |      |                                              | ss_hot                                   |
+   +------+----------------------------------------------+------------------------------------------+
+   | T1   | ngspice transient, both bitlines             | Cases of Table 8, RWL edges of 0.2 ns,   |
+   |      |                                              | 0.05 ns step, 400 ns. Extracted,         |
+   |      |                                              | schematic and plain mirror at tt,        |
+   |      |                                              | ss_hot, ff_cold and ss, -40 C, 1.08 V    |
+   +------+----------------------------------------------+------------------------------------------+
+   | T2   | ngspice transient, as T1                     | Case (16, 0) to (0, 0) at ss_hot with    |
+   |      |                                              | 0.25 pF and 0.05 pF on OUT               |
+   +------+----------------------------------------------+------------------------------------------+

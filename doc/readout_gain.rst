@@ -340,9 +340,15 @@ RBL.
 The bench holds the unit current at 5 uA, so it does not reach the column's
 ff_cold full scale of 144 uA, where VM is 0.79 V. There M4 is left with
 0.09 V, and a nominal run gives -0.55 % against -0.94 % for the plain W 4 um,
-L 2 um mirror (run R12). If the ff_cold full-scale sigma of Table 8 holds
-there, that point lies near 1.0 % at three sigma.
-
+L 2 um mirror (run R12). The project's own stretch row gain_err_ports holds
+the same 1.0 % on the bench ``readout_gain_ports``, which feeds each mirror
+from 10 and 18 read ports of the bit cell, so the input follows each corner's
+own unit current. It is missed at ff_cold, where the nominal full-scale error
+is -1.22 % at 8.4 uA a unit and VM = 0.83 V (run P1), and the sign-off run S3
+printed 1.72 % at ff_cold sample 28, with 30 of 150 samples over 1.0 %, all
+at ff_cold. The other four corners stay within 0.1 % nominal. The load
+resistor belongs to the column and is set there (design review, Section 3,
+fault 2).
 
 8 Runs
 ======
@@ -384,6 +390,10 @@ with PDK=ihp-sg13g2 and one thread each.
    R11 ``ngspice -b tau_M.sp``                                          each mirror of Table 3
    R12 ``ngspice -b col_C_M.sp``, ``col_ff_cold_probe.sp``              cascoded and plain W 4 um, L 2 um mirrors
    R13 ``ngspice -b finger_gds.sp``                                     one W 4 um, L 2 um island
+   S3  ``signoff run signoff/cim_column.toml``                          extracted, wire resistance, with row
+                                                                        gain_err_ports
+   P1  ``signoff sim signoff/cim_column.toml readout_gain_ports         extracted, wire resistance
+       --samples 0``
    X1  ``signoff sim signoff/cim_column.toml readout_gain               extracted, wire resistance
        --corner ss_hot --at temp=-40 --samples 0``
    X2  ``signoff sim signoff/cim_column.toml readout_gain               extracted, wire resistance

@@ -8,24 +8,27 @@ namespace import tcltest::*
 namespace eval bench {
     variable tests [file dirname [file normalize [info script]]]
     variable deck [file join [file dirname $tests] bench readout_gain.sp]
+    variable ports_deck [file join [file dirname $tests] bench readout_gain_ports.sp]
     variable standin [file join $tests cases readout_standin.spice]
+    variable nmos [file join $tests cases nmos_standin.spice]
 }
 
 testConstraint ngspice [expr {[auto_execok ngspice] ne ""}]
 
-# Runs the gain bench in its own folder on the stand-in, or on no mirror at
+# Runs a gain bench in its own folder on the stand-in, or on no mirror at
 # all when errors is empty, and returns the exit status and the figures.
-proc bench::run {name {errors {}} {mirror ""}} {
+proc bench::run {name {errors {}} {mirror ""} {bench ""} {extra {}}} {
     variable deck
     variable standin
     set source [expr {$mirror eq "" ? $standin : $mirror}]
+    set bench [expr {$bench eq "" ? $deck : $bench}]
     set folder [file join [tcltest::temporaryDirectory] bench $name]
     file delete -force $folder
     file mkdir $folder
 
     # The bench's first line is its title, so it is dropped and the wrapper
     # supplies its own.
-    set channel [open $deck r]
+    set channel [open $bench r]
     set text [read $channel]
     close $channel
     set body [string range $text [expr {[string first \n $text] + 1}] end]
@@ -34,6 +37,9 @@ proc bench::run {name {errors {}} {mirror ""}} {
     if {[llength $errors] > 0} {
         lassign $errors mid full
         lappend lines ".param err_mid_pct=$mid err_full_pct=$full" ".include \"$source\""
+    }
+    foreach file $extra {
+        lappend lines ".include \"$file\""
     }
     set channel [open [file join $folder wrapper.sp] w]
     puts $channel [join $lines \n]
@@ -103,3 +109,40 @@ test gain-garbled-mirror {garbled mirror, run fails and prints no figure} -const
     lassign [bench::run garbled-mirror {0.1 0.1} $garbled] failed figures
     list $failed [dict exists $figures gain_err_pct]
 } -result {1 0}
+
+# ============================================================================
+# Gain on read ports
+# ============================================================================
+
+proc bench::ports {name errors key} {
+    variable ports_deck
+    variable nmos
+    lassign [run $name $errors "" $ports_deck [list $nmos]] failed figures
+    if {$failed} {
+        error "ngspice failed on case $name"
+    }
+    return [dict get $figures $key]
+}
+
+test ports-worst-mid {mid-scale error larger} -constraints ngspice -body {
+    bench::ports ports-worst-mid {0.6 -0.3} gain_err_ports_pct
+} -match tolerance -result 0.6
+
+test ports-worst-full {full-scale error larger} -constraints ngspice -body {
+    bench::ports ports-worst-full {-0.2 0.9} gain_err_ports_pct
+} -match tolerance -result 0.9
+
+test ports-worst-negative {negative error larger, reported as its magnitude} -constraints ngspice -body {
+    bench::ports ports-worst-negative {-1.1 0.5} gain_err_ports_pct
+} -match tolerance -result 1.1
+
+test ports-unit {unit current read from the port count} -constraints ngspice -body {
+    bench::ports ports-unit {0.0 0.0} unit_full_ua
+} -match tolerance -result 5.0
+
+test ports-no-mirror {no readout_mirror, run fails and prints no figure} -constraints ngspice -body {
+    lassign [bench::run ports-no-mirror {} "" $bench::ports_deck [list $bench::nmos]] failed figures
+    list $failed [dict exists $figures gain_err_ports_pct]
+} -result {1 0}
+
+cleanupTests
