@@ -45,7 +45,9 @@ proc venda::mirror_pattern {diode output dummies} {
 }
 
 # With -cascode {W L factor} a second row of cascodes, factor times the
-# islands of the mirror row, is drawn below the shared rail bundle. Every
+# islands of the mirror row, is drawn below the mirror row. Each row has its
+# own rail bundle, because straps of the two rows would cross in a shared
+# one, and Metal1 jogs at both ends join the rails of common nets. Every
 # cascode gate sits on the input, so the cascodes hold the drains of both
 # mirror devices at the same voltage and the output conductance of the
 # mirror row drops out of the ratio.
@@ -82,25 +84,21 @@ proc venda::current_mirror {args} {
         return $geometry
     }
 
-    # two rows around one rail bundle
+    # mirror row above its bundle, cascode row below the second bundle
     lassign $opt(-cascode) cascode_w cascode_l factor
     lassign $opt(-internal) node_a node_b
     set cascode_pattern [mirror_pattern [expr {$diode * $factor}] \
         [expr {$output * $factor}] $opt(-dummies)]
-    set mirror [row_plan [list -type $opt(-type) -w $opt(-w) -l $opt(-l) \
-        -sa [expr {[style sa_default] / 1000.0}] \
-        -space [expr {[style island_space_default] / 1000.0}] \
+    set mirror [row_plan [concat [row_defaults] [list -type $opt(-type) -w $opt(-w) -l $opt(-l) \
         -pattern $pattern -supply $opt(-supply) -group $opt(-group) \
         -nets [dict create \
             A [dict create gate $opt(-input) drain $node_a source $opt(-supply)] \
-            B [dict create gate $opt(-input) drain $node_b source $opt(-supply)]]]]
-    set cascode [row_plan [list -type $opt(-type) -w $cascode_w -l $cascode_l \
-        -sa [expr {[style sa_default] / 1000.0}] \
-        -space [expr {[style island_space_default] / 1000.0}] \
+            B [dict create gate $opt(-input) drain $node_b source $opt(-supply)]]]]]
+    set cascode [row_plan [concat [row_defaults] [list -type $opt(-type) -w $cascode_w -l $cascode_l \
         -pattern $cascode_pattern -supply $opt(-supply) -group $opt(-group)_cascode \
         -nets [dict create \
             A [dict create gate $opt(-input) drain $opt(-input)  source $node_a] \
-            B [dict create gate $opt(-input) drain $opt(-output) source $node_b]]]]
+            B [dict create gate $opt(-input) drain $opt(-output) source $node_b]]]]]
 
     set x [nm [lindex $opt(-origin) 0]]
     set y [nm [lindex $opt(-origin) 1]]

@@ -201,7 +201,7 @@ proc venda::finger_row {plan x edge facing rails} {
             paint_box_offsets $diffc $cont_x [expr {$cont_x + $cont}] $edge $sign \
                 [expr {-$width + $enclose}] [expr {-$enclose}]
             paint_box_offsets metal1 [expr {$centre - $strip / 2}] [expr {$centre + $strip / 2}] \
-                $edge $sign [expr {-$width + $enclose - [rule m1_cont_endcap]}] [expr {$offset + 150}]
+                $edge $sign [expr {-$width + $enclose - [rule m1_cont_endcap]}] [expr {$offset + [style strap_overrun]}]
             via1_at $centre [expr {$edge + $sign * $offset}]
         }
 
@@ -210,7 +210,7 @@ proc venda::finger_row {plan x edge facing rails} {
         paint_box_offsets polycont [expr {$gate_left + $inset}] [expr {$gate_right - $inset}] \
             $edge $sign $cont_near $cont_far
         paint_box_offsets metal1 [expr {$gate_left + $inset}] [expr {$gate_right - $inset}] \
-            $edge $sign [expr {$cont_near - [rule m1_cont_endcap]}] [expr {$offset + 150}]
+            $edge $sign [expr {$cont_near - [rule m1_cont_endcap]}] [expr {$offset + [style strap_overrun]}]
         via1_at [expr {$gate_left + $length / 2}] [expr {$edge + $sign * $offset}]
 
         # labels for the layout check
@@ -293,6 +293,7 @@ proc venda::enclose {type supply boxes matched_gates bundles} {
 proc venda::join_bundles {upper lower left right} {
     set width [style sd_strip_width]
     set step  [expr {$width + [style rail_space] + 200}]
+    set overrun [style strap_overrun]
     set boxes {}
     set index 0
     dict for {net span} $upper {
@@ -303,10 +304,10 @@ proc venda::join_bundles {upper lower left right} {
         set bottom [expr {([lindex [dict get $lower $net] 0] + [lindex [dict get $lower $net] 1]) / 2}]
         incr index
         foreach x [list [expr {$left - $index * $step}] [expr {$right + $index * $step - $width}]] {
-            paint_box metal1 $x [expr {$bottom - 150}] [expr {$x + $width}] [expr {$top + 150}]
+            paint_box metal1 $x [expr {$bottom - $overrun}] [expr {$x + $width}] [expr {$top + $overrun}]
             via1_at [expr {$x + $width / 2}] $top
             via1_at [expr {$x + $width / 2}] $bottom
-            lappend boxes [list $x [expr {$bottom - 150}] [expr {$x + $width}] [expr {$top + 150}]]
+            lappend boxes [list $x [expr {$bottom - $overrun}] [expr {$x + $width}] [expr {$top + $overrun}]]
         }
     }
     return $boxes

@@ -51,6 +51,7 @@ namespace eval venda {
         rail_width              400  \
         rail_space              300  \
         rail_gap                350  \
+        strap_overrun           150  \
         via_box                 200  \
         ring_width              360  \
         ring_cont_inset         100  \
