@@ -7,7 +7,7 @@ MAGIC   := magic -dnull -noconsole -rcfile $(MAGICRC)
 CELLS   := readout_mirror mirror_1to4
 CONFIG  := signoff/cim_column.toml
 
-.PHONY: all cells test signoff clean
+.PHONY: all cells test signoff antenna clean
 
 all: cells signoff
 
@@ -35,6 +35,33 @@ test:
 
 signoff: cells
 	signoff run $(CONFIG)
+
+# Each cell gets a fresh run folder, so a report left from an earlier run
+# cannot stand in for a run that failed. The kit's runner exits 1 on markers
+# as well as on its own faults, so its status only fails the target when the
+# count has found no marker to explain it.
+antenna: cells
+	@test -n "$(PYTHON_EXE)" || { echo "antenna: PYTHON_EXE is not set"; exit 1; }
+	@reports=""; faults=""; \
+	for cell in $(CELLS); do \
+		echo "antenna $$cell"; \
+		rm -rf build/antenna/$$cell; \
+		mkdir -p build/antenna/$$cell; \
+		$(PYTHON_EXE) $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py \
+			--path=build/gds/$$cell.gds --run_dir=build/antenna/$$cell \
+			--topcell=$$cell --antenna_only >build/antenna/$$cell/run.log 2>&1 \
+			|| faults="$$faults $$cell"; \
+		reports="$$reports $$cell build/antenna/$$cell/$${cell}_$${cell}_antenna.lyrdb"; \
+	done; \
+	status=0; tclsh tools/antenna_count.tcl $$reports || status=$$?; \
+	if [ $$status -eq 0 ] && [ -n "$$faults" ]; then \
+		for cell in $$faults; do \
+			echo "antenna: run_drc.py failed on $$cell without markers"; \
+			tail -n 20 build/antenna/$$cell/run.log; \
+		done; \
+		exit 1; \
+	fi; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -47,6 +47,7 @@ Two commands serve the project.
 |---|---|
 | `make` | generates every layout into `build/` and runs `signoff run signoff/cim_column.toml` |
 | `make test` | runs the project's own tests and ends with a line `N passed, N failed` |
+| `make antenna` | runs the kit's antenna deck on every layout, one run folder per cell in `build/antenna/`, and fails on any marker or unreadable report |
 
 The tools needed are Magic, KLayout, ngspice, Tcl with tcltest, and
 `signoff`, the project's sign-off command, which runs the kit's DRC, LVS,
