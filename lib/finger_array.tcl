@@ -35,6 +35,8 @@ proc venda::row_defaults {} {
         -nets    {} \
         -supply  "" \
         -group   "" \
+        -matched 1 \
+        -uniform 0 \
     ]
 }
 
@@ -48,12 +50,22 @@ proc venda::row_plan {options} {
     if {$opt(-supply) eq ""} {
         set opt(-supply) [expr {$type eq "pmos" ? "VDD" : "VSS"}]
     }
-    if {$opt(-group) eq ""} {
-        error "finger_array: a group name is required"
+    foreach key {-matched -uniform} {
+        if {![string is boolean -strict $opt($key)]} {
+            error "finger_array: $key must be 0 or 1, not $opt($key)"
+        }
     }
+    set matched [expr {!!$opt(-matched)}]
     set pattern $opt(-pattern)
-    if {![regexp {^D+[A-CE-Z](.*[A-CE-Z])?D+$} $pattern] || ![regexp {^[A-Z]+$} $pattern]} {
-        error "finger_array: pattern $pattern needs dummies at both ends and roles between"
+    if {$matched} {
+        if {$opt(-group) eq ""} {
+            error "finger_array: a group name is required"
+        }
+        if {![regexp {^D+[A-CE-Z](.*[A-CE-Z])?D+$} $pattern] || ![regexp {^[A-Z]+$} $pattern]} {
+            error "finger_array: pattern $pattern needs dummies at both ends and roles between"
+        }
+    } elseif {![regexp {^[A-Z]*[A-CE-Z][A-Z]*$} $pattern]} {
+        error "finger_array: pattern $pattern needs at least one role and only capital letters"
     }
 
     set width  [nm $opt(-w)]
@@ -101,6 +113,7 @@ proc venda::row_plan {options} {
     set island [expr {2 * $sa + $length}]
     set pitch  [expr {$island + $space}]
     return [dict create type $type supply $opt(-supply) group $opt(-group) \
+        matched $matched uniform [expr {!!$opt(-uniform)}] \
         width $width length $length sa $sa island $island pitch $pitch \
         count $count islands $islands \
         row_width [expr {($count - 1) * $pitch + $island}] \
@@ -181,6 +194,14 @@ proc venda::finger_row {plan x edge facing rails} {
         dict set rail_offset $net $offset
     }
 
+    # strap ends, per rail or one for the whole row
+    set uniform [dict get $plan uniform]
+    set strap_end [dict create]
+    set bundle_end [expr {[bundle_reach $rails $edge $sign] + [style strap_overrun]}]
+    dict for {net offset} $rail_offset {
+        dict set strap_end $net [expr {$uniform ? $bundle_end : $offset + [style strap_overrun]}]
+    }
+
     set matched_gates {}
     foreach item [dict get $plan islands] {
         set left_x [expr {$x + [dict get $item index] * $pitch}]
@@ -201,20 +222,21 @@ proc venda::finger_row {plan x edge facing rails} {
             paint_box_offsets $diffc $cont_x [expr {$cont_x + $cont}] $edge $sign \
                 [expr {-$width + $enclose}] [expr {-$enclose}]
             paint_box_offsets metal1 [expr {$centre - $strip / 2}] [expr {$centre + $strip / 2}] \
-                $edge $sign [expr {-$width + $enclose - [rule m1_cont_endcap]}] [expr {$offset + [style strap_overrun]}]
+                $edge $sign [expr {-$width + $enclose - [rule m1_cont_endcap]}] [dict get $strap_end $net]
             via1_at $centre [expr {$edge + $sign * $offset}]
         }
 
         # gate contact and strap
-        set offset [dict get $rail_offset [dict get $item gate]]
+        set net [dict get $item gate]
+        set offset [dict get $rail_offset $net]
         paint_box_offsets polycont [expr {$gate_left + $inset}] [expr {$gate_right - $inset}] \
             $edge $sign $cont_near $cont_far
         paint_box_offsets metal1 [expr {$gate_left + $inset}] [expr {$gate_right - $inset}] \
-            $edge $sign [expr {$cont_near - [rule m1_cont_endcap]}] [expr {$offset + [style strap_overrun]}]
+            $edge $sign [expr {$cont_near - [rule m1_cont_endcap]}] [dict get $strap_end $net]
         via1_at [expr {$gate_left + $length / 2}] [expr {$edge + $sign * $offset}]
 
         # labels for the layout check
-        if {[dict get $item role] ne "D"} {
+        if {[dict get $plan matched] && [dict get $item role] ne "D"} {
             set mark_y [expr {$edge - $sign * $width / 2}]
             set mark_x [expr {$gate_left + $length / 2}]
             mark "group=[dict get $plan group]" $mark_x $mark_y
@@ -225,10 +247,21 @@ proc venda::finger_row {plan x edge facing rails} {
     }
 
     set far  [expr {$edge - $sign * ($width + [rule poly_endcap])}]
-    set near [expr {$edge + $sign * $reach}]
+    set near [expr {$edge + $sign * ($uniform ? $bundle_end : $reach)}]
     set box [list $x [expr {min($far, $near)}] [expr {$x + [dict get $plan row_width]}] \
         [expr {max($far, $near)}]]
     return [dict create box $box matched_gates $matched_gates]
+}
+
+# Offset of the farthest rail edge from the facing edge of a row.
+proc venda::bundle_reach {rails edge sign} {
+    set offsets {}
+    dict for {net span} $rails {
+        foreach y $span {
+            lappend offsets [expr {$sign * ($y - $edge)}]
+        }
+    }
+    return [tcl::mathfunc::max {*}$offsets]
 }
 
 # Paints a box whose y extent is given as offsets from the facing edge.
@@ -260,13 +293,15 @@ proc venda::enclose {type supply boxes matched_gates bundles} {
     set ring_outer [grow $content $clear]
     if {$type eq "pmos"} {
         set enclose [rule nwell_ntap_enc]
-        set reach [grow [bounding $matched_gates] [style well_proximity_min]]
-        set wanted [grow $ring_outer $enclose]
-        set well [list \
-            [expr {min([lindex $reach 0], [lindex $wanted 0])}] \
-            [expr {min([lindex $reach 1], [lindex $wanted 1])}] \
-            [expr {max([lindex $reach 2], [lindex $wanted 2])}] \
-            [expr {max([lindex $reach 3], [lindex $wanted 3])}]]
+        set well [grow $ring_outer $enclose]
+        if {[llength $matched_gates] > 0} {
+            set reach [grow [bounding $matched_gates] [style well_proximity_min]]
+            set well [list \
+                [expr {min([lindex $reach 0], [lindex $well 0])}] \
+                [expr {min([lindex $reach 1], [lindex $well 1])}] \
+                [expr {max([lindex $reach 2], [lindex $well 2])}] \
+                [expr {max([lindex $reach 3], [lindex $well 3])}]]
+        }
         set ring_outer [grow $well [expr {-$enclose}]]
         set bounds $well
     } else {
@@ -335,7 +370,11 @@ proc venda::grow {box amount} {
 # ============================================================================
 
 # The origin is the lower left corner of the first active island. Rails
-# lie below the row in the order given by -rails, then first use.
+# lie below the row in the order given by -rails, then first use. With
+# -uniform 1 every strap runs past the farthest rail, so all straps of the
+# row cross the same rails whatever the rail order. A row drawn with
+# -matched 0 holds switches or logic: it carries no marks, needs no end
+# dummies, and its n-well only encloses the ring.
 proc venda::finger_array {args} {
     set defaults [concat [row_defaults] [list -origin {0 0} -rails {}]]
     set options [parse_options finger_array $defaults $args]

@@ -33,6 +33,15 @@ namespace eval venda {
         m2_width                200  \
         m2_space                210  \
         m2_wide_space           240  \
+        via2_size               190  \
+        m2_via2_enc             5    \
+        m2_via2_endcap          50   \
+        m3_via2_enc             5    \
+        m3_via2_endcap          50   \
+        m3_width                200  \
+        m3_space                210  \
+        m3_wide_space           240  \
+        m3_wide_width           390  \
         nwell_pdiff_enc         310  \
         nwell_ntap_enc          240  \
         nwell_ndiff_space       310  \
@@ -59,6 +68,8 @@ namespace eval venda {
         ring_clearance          500  \
         well_proximity_min      3000 \
         dummies_default         2    \
+        track_width             300  \
+        track_space             300  \
     ]
 }
 

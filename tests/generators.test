@@ -62,6 +62,186 @@ test option-no-group {group name required} -body {
     venda::finger_array -pattern DAD -nets {A {gate G drain D source S}}
 } -returnCodes error -match glob -result "*group name*"
 
+test option-matched-garbled {matched flag that is no boolean} -body {
+    venda::finger_array -matched maybe -pattern DAD -group g -nets {A {gate G drain D source S}}
+} -returnCodes error -match glob -result "*-matched must be 0 or 1*"
+
+test option-uniform-garbled {uniform flag that is no boolean} -body {
+    venda::finger_array -uniform 2x -pattern DAD -group g -nets {A {gate G drain D source S}}
+} -returnCodes error -match glob -result "*-uniform must be 0 or 1*"
+
+# ============================================================================
+# Unmatched rows
+# ============================================================================
+
+proc plain_plan {pattern args} {
+    venda::row_plan [concat [venda::row_defaults] [list -pattern $pattern -matched 0 \
+        -nets {A {gate EN drain X source VDD} B {gate ENB drain Y source VDD}}] $args]
+}
+
+test plain-no-dummies {unmatched row without dummies or group} -body {
+    dict get [plain_plan AB] count
+} -result 2
+
+test plain-dummies-allowed {unmatched row may still end in dummies} -body {
+    dict get [plain_plan DABD -group switches] count
+} -result 4
+
+test plain-dummies-only {unmatched row of dummies alone fails} -body {
+    plain_plan DD
+} -returnCodes error -match glob -result "*needs at least one role*"
+
+test plain-empty {unmatched row without a pattern fails} -body {
+    plain_plan ""
+} -returnCodes error -match glob -result "*needs at least one role*"
+
+test plain-garbled {unmatched row with a lower-case role fails} -body {
+    plain_plan Ab
+} -returnCodes error -match glob -result "*only capital letters*"
+
+test plain-matched-keeps-dummies {matched row still needs end dummies} -body {
+    venda::row_plan [concat [venda::row_defaults] [list -pattern AB -matched 1 -group g \
+        -nets {A {gate EN drain X source VDD} B {gate ENB drain Y source VDD}}]]
+} -returnCodes error -match glob -result "*needs dummies at both ends*"
+
+# ============================================================================
+# Bundle reach
+# ============================================================================
+
+test reach-down {farthest rail below, in both orders} -body {
+    list [venda::bundle_reach {X {-1000 -600} Y {-1900 -1500}} 0 -1] \
+        [venda::bundle_reach {Y {-1900 -1500} X {-1000 -600}} 0 -1]
+} -result {1900 1900}
+
+test reach-up {farthest rail above, in both orders} -body {
+    list [venda::bundle_reach {X {600 1000} Y {1500 1900}} 0 1] \
+        [venda::bundle_reach {Y {1500 1900} X {600 1000}} 0 1]
+} -result {1900 1900}
+
+# ============================================================================
+# Differential pair options
+# ============================================================================
+
+proc pair {args} {
+    venda::diff_pair -inputs {INP INN} -drains {P Q} -tail S {*}$args
+}
+
+test pair-units-zero {no ABBA unit} -body {
+    pair -units 0
+} -returnCodes error -match glob -result "*-units must be a whole number of 1 or more, not 0*"
+
+test pair-units-garbled {units that are no number} -body {
+    pair -units two
+} -returnCodes error -match glob -result "*-units must be a whole number*"
+
+test pair-dummies-zero {no end dummies} -body {
+    pair -dummies 0
+} -returnCodes error -match glob -result "*-dummies must be a whole number of 1 or more*"
+
+test pair-no-tail {tail net missing} -body {
+    venda::diff_pair -inputs {INP INN} -drains {P Q}
+} -returnCodes error -match glob -result "*tail net is required*"
+
+test pair-one-input {input list of one net} -body {
+    pair -inputs INP
+} -returnCodes error -match glob -result "*-inputs needs two gate nets*"
+
+test pair-three-drains {drain list of three nets} -body {
+    pair -drains {P Q R}
+} -returnCodes error -match glob -result "*-drains needs two drain nets*"
+
+test pair-same-drain {one net on both drains} -body {
+    pair -drains {P P}
+} -returnCodes error -match glob -result "*names P twice*"
+
+test pair-tail-drain {tail on a drain} -body {
+    pair -tail Q
+} -returnCodes error -match glob -result "*tail Q is also a drain*"
+
+test pair-type {unknown device type} -body {
+    pair -type npn
+} -returnCodes error -match glob -result "*type must be pmos or nmos*"
+
+test pair-unknown {unknown option} -body {
+    pair -fingers 4
+} -returnCodes error -match glob -result "*diff_pair: unknown option -fingers*"
+
+# ============================================================================
+# Channel options
+# ============================================================================
+
+test channel-slots {tracks side by side, an empty name keeps a slot} -body {
+    venda::channel_tracks {A "" B} 1000
+} -result {A {1000 1300} B {2200 2500}}
+
+test channel-narrow {track one grid step under the Via2 endcap} -body {
+    venda::channel_tracks {A B} 0 -width 285
+} -returnCodes error -match glob -result "*cannot hold a Via2*"
+
+test channel-odd-width {track whose centre is off the grid} -body {
+    venda::channel_tracks {A B} 0 -width 295
+} -returnCodes error -match glob -result "*centre off the grid*"
+
+test channel-space {track space one grid step under M3.b} -body {
+    venda::channel_tracks {A B} 0 -space 205
+} -returnCodes error -match glob -result "*space of 205 nm is under 210 nm*"
+
+test channel-wide-space {wide tracks one grid step under M3.e} -body {
+    venda::channel_tracks {A B} 0 -width 400 -space 235
+} -returnCodes error -match glob -result "*space of 235 nm is under 240 nm*"
+
+test channel-twice {net with two tracks} -body {
+    venda::channel_tracks {A B A} 0
+} -returnCodes error -match glob -result "*net A has two tracks*"
+
+test channel-empty {no net at all} -body {
+    venda::channel_tracks {"" ""} 0
+} -returnCodes error -match glob -result "*no net*"
+
+test channel-off-grid {start off the grid} -body {
+    venda::channel_tracks {A} 1002
+} -returnCodes error -match glob -result "*off the 5 nm grid*"
+
+test channel-unknown {unknown option} -body {
+    venda::channel_tracks {A} 0 -pitch 600
+} -returnCodes error -match glob -result "*unknown option -pitch*"
+
+set tracks [dict create A {1000 1300} B {1600 1900}]
+set upper [list [dict create A {0 400} B {-700 -300}] 500]
+set lower [list [dict create A {-2000 -1600} B {-2700 -2300}] 500]
+
+test route-one-rail {track that joins one rail} -body {
+    venda::route_channel $tracks [list $upper]
+} -returnCodes error -match glob -result "*track A joins fewer than two rails*"
+
+test route-thin-rail {rail one even step under the Via2 endcap} -body {
+    venda::route_channel $tracks [list $upper [list [dict create A {-2000 -1720}] 500]]
+} -returnCodes error -match glob -result "*rail A of 280 nm cannot hold*"
+
+test route-across {track across the bundle edge} -body {
+    venda::route_channel $tracks [list $upper [list [lindex $lower 0] 1100]]
+} -returnCodes error -match glob -result "*track A lies across the bundle edge*"
+
+test route-group-no-track {group net without a track} -body {
+    venda::route_channel $tracks [list $upper $lower] {{A C}}
+} -returnCodes error -match glob -result "*group net C has no track*"
+
+test route-two-groups {net in two groups} -body {
+    venda::route_channel $tracks [list $upper $lower] {{A B} {A}}
+} -returnCodes error -match glob -result "*net A is in two groups*"
+
+test route-garbled-bundle {bundle without its edge} -body {
+    venda::route_channel $tracks [list [lindex $upper 0]]
+} -returnCodes error -match glob -result "*pair of rails and edge*"
+
+test place-corner {unknown corner} -body {
+    venda::place {venda::finger_array} 0 0 top
+} -returnCodes error -match glob -result "*corner must be ne, nw, se or sw*"
+
+test place-off-grid {point off the grid} -body {
+    venda::place {venda::finger_array} 0 1003
+} -returnCodes error -match glob -result "*off the 5 nm grid*"
+
 # ============================================================================
 # Read-out mirror
 # ============================================================================
@@ -128,6 +308,11 @@ test mirror-well {well edge at least 3.0 um from every matched gate} -body {
     expr {[tcl::mathfunc::min {*}[support::well_distances $layout $islands]] >= 3000}
 } -result 1
 
+test mirror-straps-stepped {without -uniform each strap ends at its own rail} -body {
+    set straps [support::straps $layout pmos]
+    llength [lsort -unique [lmap strap $straps {lindex [dict get $strap box] 1}]]
+} -result 3
+
 # ============================================================================
 # NMOS array
 # ============================================================================
@@ -147,6 +332,219 @@ test nmos-sa-sb {SA equals SB at 0.5 um} -body {
 test nmos-ring {substrate ring, no n-well} -body {
     list [llength [magfile::layer_rects $layout psubdiff]] [llength [magfile::layer_rects $layout nwell]]
 } -match glob -result {[1-9]* 0}
+
+# ============================================================================
+# PMOS differential pair
+# ============================================================================
+
+set folder [support::generate [file join $support::root tests cases diff_pair_case.tcl]]
+set layout [magfile::read [file join $folder build mag diff_pair_case.mag]]
+set islands [support::islands $layout pmos]
+set matched [lmap island $islands {if {[dict get $island role] eq ""} continue; set island}]
+set straps [support::straps $layout pmos]
+set rails [support::rails $layout]
+
+test pair-islands {ABBA twice, two dummies at each end} -body {
+    support::roles $islands
+} -result DDABBAABBADD
+
+test pair-sa-sb {SA equals SB, one SA across the group} -body {
+    lsort -unique [lmap island $matched {
+        list [dict get $island group] [dict get $island sa] [dict get $island sb]
+    }]
+} -result {{pair 400 400}}
+
+test pair-centroid {centroids of A and B coincide} -body {
+    expr {[support::centroid $islands A] eq [support::centroid $islands B]}
+} -result 1
+
+test pair-well {well edge at least 3.0 um from every matched gate, each side} -body {
+    lmap distance [support::well_distances $layout $islands] {expr {$distance >= 3000}}
+} -result {1 1 1 1}
+
+test pair-one-via {one via per strap} -body {
+    lsort -unique [lmap strap $straps {llength [dict get $strap vias]}]
+} -result 1
+
+test pair-strap-ends {every strap ends 150 nm past the farthest rail} -body {
+    set farthest [tcl::mathfunc::min {*}[lmap {net span} $rails {lindex $span 0}]]
+    lsort -unique [lmap strap $straps {expr {$farthest - [lindex [dict get $strap box] 1]}}]
+} -result 150
+
+test pair-drain-straps {drain straps of A and B alike in number and span} -body {
+    set spans [dict create P {} Q {}]
+    foreach strap $straps {
+        set net [support::strap_nets $strap $rails]
+        if {$net in {P Q}} {
+            dict lappend spans $net [lmap index {1 3} {lindex [dict get $strap box] $index}]
+        }
+    }
+    list [llength [dict get $spans P]] [llength [dict get $spans Q]] \
+        [llength [lsort -unique [concat [dict get $spans P] [dict get $spans Q]]]]
+} -result {4 4 1}
+
+test pair-tail {each matched island has its drain strap and one on the tail} -body {
+    lsort -unique [lmap island $matched {
+        set nets [lmap strap [support::island_straps $island $straps] {support::strap_nets $strap $rails}]
+        list [dict get $island role] [lsort $nets]
+    }]
+} -result {{A {P S}} {B {Q S}}}
+
+test pair-drains-outward {every drain strap lies on the row-end side of its gate} -body {
+    set centre [expr {([lindex [dict get [lindex $islands 0] box] 0] \
+        + [lindex [dict get [lindex $islands end] box] 2]) / 2.0}]
+    lsort -unique [lmap island $matched {
+        lassign [dict get $island gate] gx1 - gx2
+        set gate_x [expr {($gx1 + $gx2) / 2.0}]
+        foreach strap [support::island_straps $island $straps] {
+            if {[support::strap_nets $strap $rails] ne "S"} {
+                lassign [dict get $strap box] x1 - x2
+                set drain_x [expr {($x1 + $x2) / 2.0}]
+            }
+        }
+        expr {($drain_x - $gate_x) * ($gate_x - $centre) > 0}
+    }]
+} -result 1
+
+test pair-ports {ports labelled on Metal2} -body {
+    lsort [dict keys $rails]
+} -result {INN INP P Q S VDD}
+
+# ============================================================================
+# NMOS differential pair
+# ============================================================================
+
+set folder [support::generate [file join $support::root tests cases diff_pair_nmos.tcl]]
+set layout [magfile::read [file join $folder build mag diff_pair_nmos.mag]]
+set islands [support::islands $layout nmos]
+set matched [lmap island $islands {if {[dict get $island role] eq ""} continue; set island}]
+set straps [support::straps $layout nmos]
+set rails [support::rails $layout]
+
+test pair-nmos-islands {ABBA once, one dummy at each end} -body {
+    support::roles $islands
+} -result DABBAD
+
+test pair-nmos-tail {sources on the VSS rail as tail} -body {
+    lsort -unique [lmap island $matched {
+        set nets [lmap strap [support::island_straps $island $straps] {support::strap_nets $strap $rails}]
+        list [dict get $island role] [lsort $nets]
+    }]
+} -result {{A {OUTN VSS}} {B {OUTP VSS}}}
+
+test pair-nmos-drain-straps {drain straps of A and B share one span} -body {
+    llength [lsort -unique [lmap strap $straps {
+        if {[support::strap_nets $strap $rails] ni {OUTN OUTP}} continue
+        lmap index {1 3} {lindex [dict get $strap box] $index}
+    }]]
+} -result 1
+
+test pair-nmos-centroid {centroids of A and B coincide} -body {
+    expr {[support::centroid $islands A] eq [support::centroid $islands B]}
+} -result 1
+
+test pair-nmos-ring {substrate ring, no n-well} -body {
+    list [llength [magfile::layer_rects $layout psubdiff]] [llength [magfile::layer_rects $layout nwell]]
+} -match glob -result {[1-9]* 0}
+
+# ============================================================================
+# Unmatched PMOS row
+# ============================================================================
+
+set script [makeFile [join [list \
+    [list lappend auto_path [file join $support::root lib]] \
+    {package require venda} \
+    {venda::cell_begin plain_row} \
+    {venda::finger_array -type pmos -w 1.0 -l 0.6 -pattern AB -matched 0 \
+        -nets {A {gate EN drain X source VDD} B {gate ENB drain Y source VDD}}} \
+    {venda::cell_end plain_row} \
+    {quit -noprompt}] "\n"] plain_row.tcl]
+set folder [support::generate $script]
+set layout [magfile::read [file join $folder build mag plain_row.mag]]
+
+test plain-islands {two islands, no dummies} -body {
+    support::roles [support::islands $layout pmos]
+} -result DD
+
+test plain-no-marks {no group or role labels} -body {
+    llength [lmap label [dict get $layout labels] {
+        if {![regexp {^(group|role)=} [lindex $label 3]]} continue
+        set label
+    }]
+} -result 0
+
+test plain-well {well encloses the ring by the kit enclosure alone} -body {
+    lassign [lindex [magfile::layer_rects $layout nwell] 0] wx1 wy1 wx2 wy2
+    lassign [magfile::clusters [magfile::layer_rects $layout {nsubdiff nsubdiffcont}]] ring
+    lassign $ring rx1 ry1 rx2 ry2
+    list [expr {$rx1 - $wx1}] [expr {$ry1 - $wy1}] [expr {$wx2 - $rx2}] [expr {$wy2 - $ry2}]
+} -result {240 240 240 240}
+
+# ============================================================================
+# Sense comparator
+# ============================================================================
+
+set folder [support::generate [file join $support::root cells sense_comparator.tcl]]
+set layout [magfile::read [file join $folder build mag sense_comparator.mag]]
+set pmos_islands [support::islands $layout pmos]
+set nmos_islands [support::islands $layout nmos]
+
+test comparator-ports {every port labelled on metal} -body {
+    lsort [lmap label [dict get $layout labels] {
+        if {[lindex $label 0] ni {metal2 metal3}} continue
+        list [lindex $label 3] [lindex $label 0]
+    }]
+} -result {{CLK metal3} {DOUT metal3} {INN metal2} {INP metal2} {VDD metal3} {VSS metal3}}
+
+test comparator-islands {36 devices and 13 dummies} -body {
+    list [llength $pmos_islands] [llength $nmos_islands]
+} -result {31 18}
+
+test comparator-groups {matched rows with dummies at both ends} -body {
+    list [support::roles [support::row $pmos_islands pair]] \
+        [support::roles [support::row $pmos_islands latch_p]] \
+        [support::roles [support::row $nmos_islands latch_n]]
+} -result {DDABBAABBADD DDABDBADD DDABBADD}
+
+test comparator-centroids {centroids of A and B coincide in every group} -body {
+    lmap {type group} {pmos pair pmos latch_p nmos latch_n} {
+        set row [support::row [set ${type}_islands] $group]
+        expr {[support::centroid $row A] eq [support::centroid $row B]}
+    }
+} -result {1 1 1}
+
+test comparator-well {well edge at least 3.0 um from every matched PMOS gate} -body {
+    set wells [magfile::layer_rects $layout nwell]
+    set distances {}
+    foreach island $pmos_islands {
+        if {[dict get $island role] eq ""} continue
+        lassign [dict get $island gate] gx1 gy1 gx2 gy2
+        foreach well $wells {
+            if {[magfile::inside [list $gx1 $gy1] $well]} {
+                lassign $well wx1 wy1 wx2 wy2
+                lappend distances [expr {min($gx1 - $wx1, $gy1 - $wy1, $wx2 - $gx2, $wy2 - $gy2)}]
+            }
+        }
+    }
+    list [llength $distances] [expr {[tcl::mathfunc::min {*}$distances] >= 3000}]
+} -result {12 1}
+
+test comparator-group-span {X, P, Q and Y tracks share one span} -body {
+    set tracks [lsort -integer -index 0 [magfile::clusters [magfile::layer_rects $layout {metal3 via2}]]]
+    llength [lsort -unique [lmap track [lrange $tracks end-3 end] {list [lindex $track 1] [lindex $track 3]}]]
+} -result 1
+
+test comparator-width {channel within the width of the pair} -body {
+    set wells [magfile::layer_rects $layout nwell]
+    set left [tcl::mathfunc::min {*}[lmap well $wells {lindex $well 0}]]
+    set tracks [magfile::clusters [magfile::layer_rects $layout {metal3 via2}]]
+    expr {[tcl::mathfunc::min {*}[lmap track $tracks {lindex $track 0}]] > $left}
+} -result 1
+
+test comparator-one-cell {no scratch cell left behind} -body {
+    list [lsort [glob -tails -directory [file join $folder build mag] *.mag]] \
+        [expr {[file size [file join $folder build gds sense_comparator.gds]] > 1000}]
+} -result {sense_comparator.mag 1}
 
 # ============================================================================
 # Reader

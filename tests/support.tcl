@@ -121,3 +121,93 @@ proc support::pitches {islands} {
     }
     return [lsort -unique $result]
 }
+
+# Metal1 straps of a row with the via1 cuts on each; the tie ring, which
+# touches the tie contacts, is left out.
+proc support::straps {layout type} {
+    set contact [expr {$type eq "pmos" ? "pdiffc" : "ndiffc"}]
+    set ties [magfile::layer_rects $layout {nsubdiffcont psubdiffcont}]
+    set contacts [magfile::layer_rects $layout $contact]
+    set vias [magfile::layer_rects $layout via1]
+    set result {}
+    foreach box [magfile::clusters [magfile::layer_rects $layout \
+            [list metal1 $contact polycont via1 nsubdiffcont psubdiffcont]]] {
+        if {[touches_any $box $ties]} {
+            continue
+        }
+        set cuts [lmap via $vias {
+            if {![magfile::inside [lrange $via 0 1] $box] || ![magfile::inside [lrange $via 2 3] $box]} continue
+            set via
+        }]
+        lappend result [dict create box $box vias $cuts diffusion [touches_any $box $contacts]]
+    }
+    return $result
+}
+
+proc support::touches_any {box rects} {
+    foreach rect $rects {
+        if {[magfile::touch $rect $box]} {
+            return 1
+        }
+    }
+    return 0
+}
+
+# Rails found from the port labels on Metal2, as net -> {bottom top}.
+proc support::rails {layout} {
+    set rails [dict create]
+    set boxes [magfile::clusters [magfile::layer_rects $layout {metal2 via1}]]
+    foreach label [dict get $layout labels] {
+        lassign $label layer x y text
+        if {$layer ne "metal2"} {
+            continue
+        }
+        foreach box $boxes {
+            if {[magfile::inside [list $x $y] $box]} {
+                dict set rails $text [list [lindex $box 1] [lindex $box 3]]
+            }
+        }
+    }
+    return $rails
+}
+
+# Nets of the rails under the vias of a strap.
+proc support::strap_nets {strap rails} {
+    set nets {}
+    foreach via [dict get $strap vias] {
+        set y [expr {([lindex $via 1] + [lindex $via 3]) / 2}]
+        dict for {net span} $rails {
+            if {$y >= [lindex $span 0] && $y <= [lindex $span 1]} {
+                lappend nets $net
+            }
+        }
+    }
+    return $nets
+}
+
+# Diffusion straps that lie over one island.
+proc support::island_straps {island straps} {
+    lassign [dict get $island box] x1 y1 x2 y2
+    return [lmap strap $straps {
+        lassign [dict get $strap box] sx1 sy1 sx2 sy2
+        if {![dict get $strap diffusion] || $sx1 < $x1 || $sx2 > $x2} continue
+        set strap
+    }]
+}
+
+# Centroid of the gates of one role, in nm.
+proc support::centroid {islands role} {
+    set x 0
+    set y 0
+    set count 0
+    foreach island $islands {
+        if {[dict get $island role] ne $role} {
+            continue
+        }
+        lassign [dict get $island gate] x1 y1 x2 y2
+        incr x [expr {$x1 + $x2}]
+        incr y [expr {$y1 + $y2}]
+        incr count
+    }
+    return [list [expr {$x / (2.0 * $count)}] [expr {$y / (2.0 * $count)}]]
+}

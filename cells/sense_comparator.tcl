@@ -1,0 +1,124 @@
+# ----------------------------------------------------------------------------
+# sense_comparator.tcl    StrongARM comparator with NOR hold latch
+# ----------------------------------------------------------------------------
+
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
+package require venda
+
+# ============================================================================
+# Sizes in um
+# ============================================================================
+
+set pair_w        8.0
+set pair_l        2.0
+set pair_units    2
+set latch_p_w     2.0
+set latch_n_w     1.0
+set latch_l       0.55
+set switch_p_w    4.0
+set switch_n_w    1.0
+set switch_l      0.55
+set tail_count    4
+
+# spacing in nm
+set row_gap       1000
+set channel_gap   1000
+
+venda::cell_begin sense_comparator
+
+# ============================================================================
+# Rows, top down, right edges aligned
+# ============================================================================
+
+# Every row is mirrored about its centre with the nets of one side swapped
+# for the other (P and Q, X and Y, QN and QL, SN1 and SN2), in its islands
+# and around X, Y, P and Q in its rail order, so each side of the
+# comparator meets the same neighbours.
+
+# Role B of the PMOS latch names its source Q as drain, because an island
+# of B must face the other way from one of A. Only then does each net of A
+# see the mirror of what its partner in B sees at every island gap, which
+# the middle dummy completes. The NMOS latch has one source net, so it is
+# drawn as a pair with VSS as tail and every drain toward the row end.
+set rows [list \
+    pair [list venda::diff_pair -type pmos -w $pair_w -l $pair_l -units $pair_units \
+        -inputs {INP INN} -drains {P Q} -tail S -group pair] \
+    latch_p [list venda::finger_array -type pmos -w $latch_p_w -l $latch_l \
+        -pattern DDABDBADD -group latch_p -uniform 1 -rails {X P VDD Q Y} \
+        -nets {A {gate Y drain X source P} B {gate X drain Q source Y}}] \
+    switch_p [list venda::finger_array -type pmos -w $switch_p_w -l $switch_l \
+        -pattern "CEF[string repeat T $tail_count]HGO" -matched 0 -uniform 1 \
+        -rails {CLK QL SN1 Y VDD X SN2 QN CLKB S DOUT} \
+        -nets {
+            T {gate CLKB drain S    source VDD}
+            C {gate CLK  drain CLKB source VDD}
+            E {gate Y    drain SN1  source VDD}
+            F {gate QL   drain QN   source SN1}
+            G {gate X    drain SN2  source VDD}
+            H {gate QN   drain QL   source SN2}
+            O {gate QN   drain DOUT source VDD}}] \
+    latch_n [list venda::diff_pair -type nmos -w $latch_n_w -l $latch_l -units 1 \
+        -inputs {Y X} -drains {X Y} -tail VSS -group latch_n -rails {X VSS Y}] \
+    switch_n [list venda::finger_array -type nmos -w $switch_n_w -l $switch_l \
+        -pattern CABPXYQKJO -matched 0 -uniform 1 \
+        -rails {CLKB CLK QL X P VSS Q Y QN DOUT} \
+        -nets {
+            P {gate CLKB drain P    source VSS}
+            Q {gate CLKB drain Q    source VSS}
+            X {gate CLKB drain X    source VSS}
+            Y {gate CLKB drain Y    source VSS}
+            C {gate CLK  drain CLKB source VSS}
+            A {gate Y    drain QN   source VSS}
+            B {gate QL   drain QN   source VSS}
+            J {gate X    drain QL   source VSS}
+            K {gate QN   drain QL   source VSS}
+            O {gate QN   drain DOUT source VSS}}] \
+]
+
+set right 0
+set top 0
+set geometry [dict create]
+set bundles {}
+foreach {name command} $rows {
+    set row [venda::place $command $right $top ne]
+    dict set geometry $name $row
+    lappend bundles [list [dict get $row rails] $right]
+    set top [expr {[lindex [dict get $row bounds] 1] - $row_gap}]
+}
+
+# ============================================================================
+# Channel, below the pair and left of the other rows
+# ============================================================================
+
+# X, P, Q and Y take the tracks nearest the rows, so P lies beside X and Q
+# beside Y. Their rails all run out to the track of Y and cross the same
+# tracks, and the pair's rails pass under every track. Two free slots keep
+# S away from Y. With one slot, Magic extracted 0.56 fF more on Y than on
+# X, against 0.12 fF with two.
+set order {DOUT QL QN CLK CLKB VSS VDD S "" "" Y Q P X}
+set lefts [lmap name {latch_p switch_p latch_n switch_n} {
+    lindex [dict get $geometry $name bounds] 0
+}]
+set channel_right [expr {[tcl::mathfunc::min {*}$lefts] - $channel_gap}]
+set channel_width [lindex [dict get [venda::channel_tracks $order 0] X] 1]
+set tracks [venda::channel_tracks $order [expr {$channel_right - $channel_width}]]
+set boxes [venda::route_channel $tracks $bundles {{X P Q Y} {QN QL}}]
+
+# ============================================================================
+# Ports
+# ============================================================================
+
+set pair_bounds [dict get $geometry pair bounds]
+set index 1
+foreach net {INP INN} {
+    lassign [dict get $geometry pair rails $net] bottom top
+    venda::port_label $net metal2 [lindex $pair_bounds 0] $bottom [lindex $pair_bounds 2] $top $index
+    incr index
+}
+foreach net {CLK DOUT VDD VSS} {
+    venda::port_label $net metal3 {*}[dict get $boxes $net] $index
+    incr index
+}
+
+venda::cell_end sense_comparator
+quit -noprompt

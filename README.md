@@ -33,11 +33,22 @@ after the kit's magicrc. The procedures are listed below.
 |---|---|
 | finger_array | a row of islands from a role pattern such as `DDAABAAAABAADD`, with rails on Metal2 below the row, a tie ring and, for PMOS, the n-well |
 | current_mirror | an m:n mirror in the split-finger construction, both devices centred on the row, with an optional cascode row below a second rail bundle |
+| diff_pair | two matched devices in one common-centroid row, the unit ABBA repeated with dummies at both ends, every source on one tail rail and every drain facing the row end |
 | guard_ring | an n+ well tie ring (PMOS) or a p+ substrate ring (NMOS) |
 | mirror_pattern | the symmetric role pattern of an m:n mirror |
+| place | a row generator's output with one corner of its bounds on a given point in nm, after a trial in a scratch cell |
+| dry_run | a drawing script in a scratch cell that is deleted afterwards, and returns the script's result |
+| channel_tracks | no geometry, but returns the x spans in nm of vertical Metal3 tracks set side by side, one per net |
+| route_channel | Metal2 runs from rail bundles to their nets' tracks with a Via2 on each, and the Metal3 tracks, with equal runs and spans for the nets of a matched group |
 
 Every matched island carries a `group=` and a `role=` label on the comment
 layer at its gate, which reach neither GDS nor the extracted netlist.
+
+With `-uniform 1` every strap of a `finger_array` row runs past the farthest
+rail, so all straps have one length and cross the same rails, and
+`diff_pair` always draws its row this way. With `-matched 0` the row holds
+switches or logic, carries no labels, needs no end dummies, and its n-well
+keeps only the kit's enclosure of the tie ring.
 
 ## 3 Use
 
