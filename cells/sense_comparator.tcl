@@ -9,16 +9,16 @@ package require venda
 # Sizes in um
 # ============================================================================
 
-set pair_w        8.0
-set pair_l        2.0
-set pair_units    2
-set latch_p_w     2.0
-set latch_n_w     1.0
+set pair_w        16.0
+set pair_l        0.55
+set pair_units    4
+set latch_p_w     8.0
+set latch_n_w     8.0
 set latch_l       0.55
 set switch_p_w    4.0
-set switch_n_w    1.0
+set switch_n_w    4.0
 set switch_l      0.55
-set tail_count    4
+set tail_count    2
 
 # spacing in nm
 set row_gap       1000
@@ -33,25 +33,43 @@ venda::cell_begin sense_comparator
 # Every row is mirrored about its centre with the nets of one side swapped
 # for the other (P and Q, X and Y, QN and QL, SN1 and SN2), in its islands
 # and around X, Y, P and Q in its rail order, so each side of the
-# comparator meets the same neighbours.
+# comparator meets the same neighbours. The two stages of the tail clock
+# delay (U from CLKB to CLKX, V from CLKX to CLKT) have no mirror partner,
+# so they take the ends of both switch rows, where they leave the mirror
+# of the islands between intact. The keeper K has no partner either and
+# sits between the two tail islands at the centre of the PMOS switch row.
 
 # Role B of the PMOS latch names its source Q as drain, because an island
 # of B must face the other way from one of A. Only then does each net of A
 # see the mirror of what its partner in B sees at every island gap, which
 # the middle dummy completes. The NMOS latch has one source net, so it is
 # drawn as a pair with VSS as tail and every drain toward the row end.
+
+# The NMOS switch row puts VSS on its first rail and CLKB between P and Q.
+# Magic couples the last rail of the NMOS latch (Y) to the first rail of
+# this row across the open channel, 0.15 fF more than X, so that rail must
+# be a supply. CLKB drives all four resets and keeps P and Q apart.
+
+# The pair's bundle starts and ends on VDD with the tail in the middle, so
+# INP and INN, and P and Q, meet mirrored neighbours. With VDD beside INN
+# only, Magic extracted 8.8 fF from INP to VDD against 14.1 fF from INN.
+set tail_half [string repeat T [expr {$tail_count / 2}]]
 set rows [list \
     pair [list venda::diff_pair -type pmos -w $pair_w -l $pair_l -units $pair_units \
-        -inputs {INP INN} -drains {P Q} -tail S -group pair] \
+        -inputs {INP INN} -drains {P Q} -tail S -group pair \
+        -rails {VDD P INP S INN Q VDD}] \
     latch_p [list venda::finger_array -type pmos -w $latch_p_w -l $latch_l \
         -pattern DDABDBADD -group latch_p -uniform 1 -rails {X P VDD Q Y} \
         -nets {A {gate Y drain X source P} B {gate X drain Q source Y}}] \
     switch_p [list venda::finger_array -type pmos -w $switch_p_w -l $switch_l \
-        -pattern "CEF[string repeat T $tail_count]HGO" -matched 0 -uniform 1 \
-        -rails {CLK QL SN1 Y VDD X SN2 QN CLKB S DOUT} \
+        -pattern "UCEF${tail_half}K${tail_half}HGOV" -matched 0 -uniform 1 \
+        -rails {CLKT VSS CLK QL SN1 Y VDD X SN2 QN CLKB S DOUT CLKX} \
         -nets {
-            T {gate CLKB drain S    source VDD}
+            T {gate CLKT drain S    source VDD}
+            K {gate VSS  drain S    source VDD}
             C {gate CLK  drain CLKB source VDD}
+            U {gate CLKB drain CLKX source VDD}
+            V {gate CLKX drain CLKT source VDD}
             E {gate Y    drain SN1  source VDD}
             F {gate QL   drain QN   source SN1}
             G {gate X    drain SN2  source VDD}
@@ -60,9 +78,11 @@ set rows [list \
     latch_n [list venda::diff_pair -type nmos -w $latch_n_w -l $latch_l -units 1 \
         -inputs {Y X} -drains {X Y} -tail VSS -group latch_n -rails {X VSS Y}] \
     switch_n [list venda::finger_array -type nmos -w $switch_n_w -l $switch_l \
-        -pattern CABPXYQKJO -matched 0 -uniform 1 \
-        -rails {CLKB CLK QL X P VSS Q Y QN DOUT} \
+        -pattern UCABPXYQKJOV -matched 0 -uniform 1 \
+        -rails {VSS CLKT CLK QL X P CLKB Q Y QN DOUT CLKX} \
         -nets {
+            U {gate CLKB drain CLKX source VSS}
+            V {gate CLKX drain CLKT source VSS}
             P {gate CLKB drain P    source VSS}
             Q {gate CLKB drain Q    source VSS}
             X {gate CLKB drain X    source VSS}
@@ -90,19 +110,30 @@ foreach {name command} $rows {
 # Channel, below the pair and left of the other rows
 # ============================================================================
 
-# X, P, Q and Y take the tracks nearest the rows, so P lies beside X and Q
-# beside Y. Their rails all run out to the track of Y and cross the same
-# tracks, and the pair's rails pass under every track. Two free slots keep
-# S away from Y. With one slot, Magic extracted 0.56 fF more on Y than on
-# X, against 0.12 fF with two.
-set order {DOUT QL QN CLK CLKB VSS VDD S "" "" Y Q P X}
+# X, P, Q and Y take neighbouring tracks, so P lies beside X and Q beside
+# Y. Their rails all run out to the track of Y and cross the same tracks,
+# and the pair's rails pass under every track. A VSS shield two slots out
+# on each side gives X and Y the same outer neighbour. Without them, Magic
+# extracted 0.9 fF more from Y to the S track and 0.7 fF more from X to
+# the ring of the NMOS switch row.
+set order {DOUT QL QN CLKT CLKX CLK CLKB VDD S VSS "" "" Y Q P X "" ""}
+set pitch [expr {[venda::style track_width] + [venda::style track_space]}]
 set lefts [lmap name {latch_p switch_p latch_n switch_n} {
     lindex [dict get $geometry $name bounds] 0
 }]
 set channel_right [expr {[tcl::mathfunc::min {*}$lefts] - $channel_gap}]
-set channel_width [lindex [dict get [venda::channel_tracks $order 0] X] 1]
+set channel_width [expr {[llength $order] * $pitch - [venda::style track_space]}]
 set tracks [venda::channel_tracks $order [expr {$channel_right - $channel_width}]]
 set boxes [venda::route_channel $tracks $bundles {{X P Q Y} {QN QL}}]
+
+# shields
+lassign [dict get $boxes Y] - low - high
+foreach {net step} {Y -2 X 2} {
+    lassign [dict get $tracks $net] x1 x2
+    set shift [expr {$step * $pitch}]
+    venda::channel_shield VSS [list [expr {$x1 + $shift}] $low [expr {$x2 + $shift}] $high] \
+        $tracks $bundles
+}
 
 # ============================================================================
 # Ports

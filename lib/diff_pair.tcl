@@ -9,17 +9,26 @@ namespace eval venda {}
 # centre, so each device is symmetric about that centre and half of its
 # islands face their drain to the left, half to the right.
 
-# The pair turns every island of finger_array round, so each drain faces
-# the row end across a gap to a tail or dummy strap. With the drains toward
-# the centre, the two middle islands of ABBA repeated belong to one device
-# and face drain to drain, and in Magic's extraction of the PMOS test case
-# that drain came out at 21.4 fF against 22.8 fF for the other. Turned
-# round, both drains extract to 22.8 fF and differ only in how that
-# coupling divides between tail and supply.
+# The pair turns the islands of finger_array round, so each drain faces
+# the row end across a gap to a tail strap. With the drains toward the
+# centre, the two middle islands of ABBA repeated belong to one device and
+# face drain to drain, and in Magic's extraction of the PMOS test case that
+# drain came out at 21.4 fF against 22.8 fF for the other. Turned round,
+# the two outer islands of A faced the dummies instead, so P took 1.4 fF
+# more from VDD and 1.5 fF less from the tail than Q in the comparator,
+# and the tail edge kicked the two drains apart. The outermost device
+# islands therefore keep the order of finger_array and face drain to drain
+# with their neighbours of B, and each drain sees the other once, the tail
+# in every other gap and the dummies never.
 
 # Uniform straps give both drains one strap length and the same rails
 # crossed, so any rail order keeps the two sides equal. The order below
 # puts each drain beside its own input and the tail between the drains.
+
+# A supply named again at the end of -rails becomes a second rail of that
+# supply below the bundle, tied to the ring on both sides and crossed by no
+# strap. With the supply also first, the bundle reads the same from both
+# ends, and rails that mirror each other meet the same neighbours.
 proc venda::diff_pair {args} {
     set defaults [list \
         -type    pmos \
@@ -74,8 +83,14 @@ proc venda::diff_pair {args} {
     set nets [dict create \
         A [dict create gate $gate_a drain $drain_a source $opt(-tail)] \
         B [dict create gate $gate_b drain $drain_b source $opt(-tail)]]
+    set names $opt(-rails)
+    set shield [expr {[llength $names] > 1 && [lindex $names end] eq $opt(-supply)
+        && $opt(-supply) in [lrange $names 0 end-1]}]
+    if {$shield} {
+        set names [lrange $names 0 end-1]
+    }
     set order {}
-    foreach net [concat $opt(-rails) \
+    foreach net [concat $names \
             [list $gate_a $drain_a $opt(-tail) $drain_b $gate_b $opt(-supply)]] {
         if {$net ni $order} {
             lappend order $net
@@ -87,9 +102,19 @@ proc venda::diff_pair {args} {
         -pattern $pattern -nets $nets -supply $opt(-supply) \
         -group $opt(-group) -uniform 1]]]
 
-    # drains toward the row ends
+    # drains toward the row ends, but the outermost device islands face
+    # their neighbours
+    set active [lmap item [dict get $plan islands] {
+        if {[dict get $item role] eq "D"} continue
+        dict get $item index
+    }]
+    set ends [list [lindex $active 0] [lindex $active end]]
     set islands {}
     foreach item [dict get $plan islands] {
+        if {[dict get $item index] in $ends} {
+            lappend islands $item
+            continue
+        }
         lappend islands [dict merge $item [dict create \
             left [dict get $item right] right [dict get $item left] \
             flipped [expr {![dict get $item flipped]}]]]
@@ -100,9 +125,14 @@ proc venda::diff_pair {args} {
     set x [nm [lindex $opt(-origin) 0]]
     set y [nm [lindex $opt(-origin) 1]]
     set rails [rail_bundle $order [expr {$y - [dict get $plan reach] - [style rail_gap]}]]
+    set bundles [list $rails]
+    if {$shield} {
+        set low [lindex [rails_span $rails] 0]
+        lappend bundles [rail_bundle [list $opt(-supply)] [expr {$low - [style rail_space]}]]
+    }
     set row [finger_row $plan $x $y down $rails]
     set frame [enclose $opt(-type) $opt(-supply) [list [dict get $row box]] \
-        [dict get $row matched_gates] [list $rails]]
+        [dict get $row matched_gates] $bundles]
 
     return [dict create bounds [dict get $frame bounds] rails $rails \
         pitch [dict get $plan pitch] islands [row_islands $plan $x] \

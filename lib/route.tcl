@@ -97,9 +97,10 @@ proc venda::channel_tracks {nets x args} {
 # Every rail whose net has a track runs on Metal2 from its bundle edge to
 # that track and drops a Via2 on it. A bundle is a pair {rails edge}, with
 # edge any x that its rails already reach, so a track over the bundle gets
-# its Via2 on the rail as it stands. Rails of other nets are left alone. Each track runs from its lowest to its highest rail. The
-# rails of the nets in one of the groups all run to the outer edge of the
-# group's outermost track, and the tracks of a group share one span, so
+# its Via2 on the rail as it stands. Rails of other nets are left alone.
+# Each track runs from its lowest to its highest rail. The rails of the
+# nets in one of the groups all run to the outer edge of the group's
+# outermost track, and the tracks of a group share one span, so
 # the nets of a matched pair get equal lengths and cross the same tracks.
 # Returns the track boxes. Nothing checks the way from a bundle edge to the
 # channel, so the caller must keep it free of other Metal2.
@@ -190,4 +191,37 @@ proc venda::route_channel {tracks bundles {groups {}}} {
         }
     }
     return $boxes
+}
+
+# Metal3 strip of net over the box, tied by a Via2 to every rail of that
+# net whose run to its track passes under the whole strip. It keeps what
+# lies beyond a matched group of tracks away from the group's outer tracks.
+proc venda::channel_shield {net box tracks bundles} {
+    lassign $box x1 y1 x2 y2
+    check_grid channel_shield $x1 $y1 $x2 $y2
+    if {![dict exists $tracks $net]} {
+        error "channel_shield: net $net has no track"
+    }
+    set track_right [lindex [dict get $tracks $net] 1]
+
+    set cuts {}
+    foreach bundle $bundles {
+        lassign $bundle rails edge
+        if {![dict exists $rails $net]} {
+            continue
+        }
+        lassign [dict get $rails $net] bottom top
+        if {$bottom < $y1 || $top > $y2 || $x1 < $track_right || $x2 > $edge} {
+            continue
+        }
+        lappend cuts [expr {($bottom + $top) / 2}]
+    }
+    if {[llength $cuts] == 0} {
+        error "channel_shield: no rail of $net runs under the strip"
+    }
+
+    paint_box metal3 $x1 $y1 $x2 $y2
+    foreach y $cuts {
+        via2_at [expr {($x1 + $x2) / 2}] $y
+    }
 }

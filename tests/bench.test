@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# bench.test    Gain bench measurement on an ideal stand-in mirror
+# bench.test    Bench measurements on ideal stand-in cells
 # ----------------------------------------------------------------------------
 
 package require tcltest
@@ -143,6 +143,180 @@ test ports-unit {unit current read from the port count} -constraints ngspice -bo
 test ports-no-mirror {no readout_mirror, run fails and prints no figure} -constraints ngspice -body {
     lassign [bench::run ports-no-mirror {} "" $bench::ports_deck [list $bench::nmos]] failed figures
     list $failed [dict exists $figures gain_err_ports_pct]
+} -result {1 0}
+
+# ============================================================================
+# Comparator offset and delay benches
+# ============================================================================
+
+namespace eval comparator {
+    variable cases [file join $bench::tests cases]
+    variable offset_deck [file join [file dirname $bench::tests] bench comparator.sp]
+    variable delay_deck [file join [file dirname $bench::tests] bench comparator_delay.sp]
+}
+
+# Runs a comparator bench on stand-ins for the mirror, the kit devices and
+# the comparator, with the stand-in's parameters, and returns the exit
+# status and the figures. An empty standin leaves the comparator out.
+proc comparator::run {name deck standin params} {
+    variable cases
+    set folder [file join [tcltest::temporaryDirectory] bench $name]
+    file delete -force $folder
+    file mkdir $folder
+
+    set channel [open $deck r]
+    set text [read $channel]
+    close $channel
+    set body [string range $text [expr {[string first \n $text] + 1}] end]
+
+    set lines [list "comparator bench on stand-ins, $name" \
+        ".param vdd=1.2 err_mid_pct=0 err_full_pct=0 $params"]
+    foreach file [list readout_standin nmos_standin rppd_standin] {
+        lappend lines ".include \"[file join $cases $file.spice]\""
+    }
+    if {$standin ne ""} {
+        lappend lines ".include \"$standin\""
+    }
+    set channel [open [file join $folder wrapper.sp] w]
+    puts $channel [join $lines \n]
+    puts -nonewline $channel $body
+    close $channel
+
+    set here [pwd]
+    cd $folder
+    try {
+        set failed [catch {exec ngspice -b wrapper.sp >& run.log}]
+    } finally {
+        cd $here
+    }
+    set channel [open [file join $folder run.log] r]
+    set log [read $channel]
+    close $channel
+    set figures [dict create]
+    foreach {line key value} [regexp -all -line -inline {^(\w+) = (\S+)$} $log] {
+        dict set figures $key $value
+    }
+    return [list $failed $figures]
+}
+
+proc comparator::figure {name deck standin params key} {
+    lassign [run $name $deck $standin $params] failed figures
+    if {$failed} {
+        error "ngspice failed on case $name"
+    }
+    if {![dict exists $figures $key]} {
+        error "case $name printed no $key"
+    }
+    return [dict get $figures $key]
+}
+
+proc comparator::offset {name params {key offset_mv}} {
+    variable offset_deck
+    variable cases
+    figure $name $offset_deck [file join $cases comparator_standin.spice] \
+        "rise_ns=1 fall_ns=1 hysteresis_mv=0 $params" $key
+}
+
+# The ramp moves 0.3 mV per strobe and the two ramps interleave, so the
+# mean of the crossings lies within a quarter step and each crossing, or
+# their difference, within half a step or one step.
+proc comparator::near {expected actual} {
+    expr {[string is double -strict $actual] && abs($actual - $expected) <= 0.08}
+}
+customMatch ramp comparator::near
+
+proc comparator::near_step {expected actual} {
+    expr {[string is double -strict $actual] && abs($actual - $expected) <= 0.31}
+}
+customMatch step comparator::near_step
+
+test offset-positive {offset of the stand-in, INP side high} -constraints ngspice -body {
+    comparator::offset offset-positive offset_mv=0.8
+} -match ramp -result 0.8
+
+test offset-negative {offset of the stand-in, INN side high} -constraints ngspice -body {
+    comparator::offset offset-negative offset_mv=-0.8
+} -match ramp -result -0.8
+
+test offset-past-limit {1.6 mV reads past the 1.5 mV limit} -constraints ngspice -body {
+    expr {[comparator::offset offset-past-limit offset_mv=1.6] > 1.5}
+} -result 1
+
+test offset-past-limit-negative {-1.6 mV reads past the -1.5 mV limit} -constraints ngspice -body {
+    expr {[comparator::offset offset-past-limit-negative offset_mv=-1.6] < -1.5}
+} -result 1
+
+test offset-hysteresis-mean {offset is the mean of the two ramps} -constraints ngspice -body {
+    comparator::offset offset-hysteresis-mean {offset_mv=0.3 hysteresis_mv=0.9}
+} -match ramp -result 0.3
+
+test offset-hysteresis-sign {rising ramp crosses above the falling one} -constraints ngspice -body {
+    comparator::offset offset-hysteresis-sign {offset_mv=0.3 hysteresis_mv=0.9} hysteresis_mv
+} -match step -result 0.9
+
+test offset-outside-ramp {offset beyond the ramp prints no figure} -constraints ngspice -body {
+    lassign [comparator::run offset-outside-ramp $comparator::offset_deck \
+        [file join $comparator::cases comparator_standin.spice] \
+        "rise_ns=1 fall_ns=1 hysteresis_mv=0 offset_mv=7"] failed figures
+    dict exists $figures offset_mv
+} -result 0
+
+test offset-outside-ramp-negative {negative offset beyond the ramp prints no figure} -constraints ngspice -body {
+    lassign [comparator::run offset-outside-ramp-negative $comparator::offset_deck \
+        [file join $comparator::cases comparator_standin.spice] \
+        "rise_ns=1 fall_ns=1 hysteresis_mv=0 offset_mv=-7"] failed figures
+    dict exists $figures offset_mv
+} -result 0
+
+test hold-kept {a latch that holds loses no decision} -constraints ngspice -body {
+    comparator::offset hold-kept offset_mv=0.8 hold_failures
+} -result 0
+
+test hold-lost {DOUT high in every reset, as behind a NAND latch} -constraints ngspice -body {
+    set count [comparator::figure hold-lost $comparator::offset_deck \
+        [file join $comparator::cases comparator_nohold.spice] offset_mv=0.8 hold_failures]
+    expr {$count > 0}
+} -result 1
+
+test offset-no-comparator {no sense_comparator, run fails and prints no figure} -constraints ngspice -body {
+    lassign [comparator::run offset-no-comparator $comparator::offset_deck "" ""] failed figures
+    list $failed [dict exists $figures offset_mv]
+} -result {1 0}
+
+test offset-garbled-comparator {garbled comparator, run fails and prints no figure} -constraints ngspice -setup {
+    set garbled [makeFile ".subckt sense_comparator INP INN CLK DOUT VDD VSS\nBout DOUT VSS V = ((\n.ends sense_comparator\n" garbled_comparator.spice]
+} -body {
+    lassign [comparator::run offset-garbled-comparator $comparator::offset_deck $garbled ""] failed figures
+    list $failed [dict exists $figures offset_mv]
+} -result {1 0}
+
+proc comparator::delay {name rise fall {key clk_dout_ns}} {
+    variable delay_deck
+    variable cases
+    figure $name $delay_deck [file join $cases comparator_standin.spice] \
+        "offset_mv=0 hysteresis_mv=0 rise_ns=$rise fall_ns=$fall" $key
+}
+
+proc comparator::near_delay {expected actual} {
+    expr {[string is double -strict $actual] && abs($actual - $expected) <= 0.1}
+}
+customMatch delay comparator::near_delay
+
+test delay-fall-slower {falling edge slower, worst is the fall} -constraints ngspice -body {
+    comparator::delay delay-fall-slower 2 3
+} -match delay -result 3.0
+
+test delay-rise-slower {rising edge slower, worst is the rise} -constraints ngspice -body {
+    comparator::delay delay-rise-slower 3 2
+} -match delay -result 3.0
+
+test delay-rise-edge {rising edge read on the strobe after a 0} -constraints ngspice -body {
+    comparator::delay delay-rise-edge 2 3 clk_dout_rise_ns
+} -match delay -result 2.0
+
+test delay-no-comparator {no sense_comparator, run fails and prints no figure} -constraints ngspice -body {
+    lassign [comparator::run delay-no-comparator $comparator::delay_deck "" ""] failed figures
+    list $failed [dict exists $figures clk_dout_ns]
 } -result {1 0}
 
 cleanupTests

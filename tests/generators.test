@@ -234,6 +234,14 @@ test route-garbled-bundle {bundle without its edge} -body {
     venda::route_channel $tracks [list [lindex $upper 0]]
 } -returnCodes error -match glob -result "*pair of rails and edge*"
 
+test shield-no-rail {shield with no rail of its net beneath} -body {
+    venda::channel_shield A {600 -2000 900 400} $tracks [list $upper $lower]
+} -returnCodes error -match glob -result "*no rail of A runs under the strip*"
+
+test shield-no-track {shield of a net without a track} -body {
+    venda::channel_shield C {600 -2000 900 400} $tracks [list $upper $lower]
+} -returnCodes error -match glob -result "*net C has no track*"
+
 test place-corner {unknown corner} -body {
     venda::place {venda::finger_array} 0 0 top
 } -returnCodes error -match glob -result "*corner must be ne, nw, se or sw*"
@@ -390,21 +398,48 @@ test pair-tail {each matched island has its drain strap and one on the tail} -bo
     }]
 } -result {{A {P S}} {B {Q S}}}
 
-test pair-drains-outward {every drain strap lies on the row-end side of its gate} -body {
-    set centre [expr {([lindex [dict get [lindex $islands 0] box] 0] \
-        + [lindex [dict get [lindex $islands end] box] 2]) / 2.0}]
-    lsort -unique [lmap island $matched {
+# Drain x and gate x of each matched island, in row order.
+proc support::drain_sides {islands straps rails} {
+    set result {}
+    foreach island $islands {
         lassign [dict get $island gate] gx1 - gx2
         set gate_x [expr {($gx1 + $gx2) / 2.0}]
-        foreach strap [support::island_straps $island $straps] {
-            if {[support::strap_nets $strap $rails] ne "S"} {
+        foreach strap [island_straps $island $straps] {
+            if {[strap_nets $strap $rails] ne "S"} {
                 lassign [dict get $strap box] x1 - x2
-                set drain_x [expr {($x1 + $x2) / 2.0}]
+                lappend result [list [expr {($x1 + $x2) / 2.0}] $gate_x [strap_nets $strap $rails]]
             }
         }
+    }
+    return [lsort -real -index 1 $result]
+}
+
+test pair-drains-outward {drains face the row end, the outermost device islands face inward} -body {
+    set centre [expr {([lindex [dict get [lindex $islands 0] box] 0] \
+        + [lindex [dict get [lindex $islands end] box] 2]) / 2.0}]
+    lmap side [support::drain_sides $matched $straps $rails] {
+        lassign $side drain_x gate_x
         expr {($drain_x - $gate_x) * ($gate_x - $centre) > 0}
+    }
+} -result {0 1 1 1 1 1 1 0}
+
+# The net across the gap from each drain strap, counted per drain net.
+test pair-drain-neighbours {P and Q see the same nets across their gaps} -body {
+    set diffusion [lmap strap $straps {
+        if {![dict get $strap diffusion]} continue
+        lassign [dict get $strap box] x1 - x2
+        list [expr {($x1 + $x2) / 2.0}] [support::strap_nets $strap $rails]
     }]
-} -result 1
+    set diffusion [lsort -real -index 0 $diffusion]
+    set counts [dict create]
+    foreach side [support::drain_sides $matched $straps $rails] {
+        lassign $side drain_x gate_x net
+        set position [lsearch -real -index 0 $diffusion $drain_x]
+        set next [expr {$drain_x < $gate_x ? $position - 1 : $position + 1}]
+        dict lappend counts $net [lindex $diffusion $next 1]
+    }
+    lmap net {P Q} {list $net [lsort [dict get $counts $net]]}
+} -result {{P {Q Q S S}} {Q {P P S S}}}
 
 test pair-ports {ports labelled on Metal2} -body {
     lsort [dict keys $rails]
@@ -481,6 +516,42 @@ test plain-well {well encloses the ring by the kit enclosure alone} -body {
 } -result {240 240 240 240}
 
 # ============================================================================
+# Pair with a second supply rail
+# ============================================================================
+
+set script [makeFile [join [list \
+    [list lappend auto_path [file join $support::root lib]] \
+    "package require venda" \
+    "venda::cell_begin pair_shield" \
+    "venda::diff_pair -type pmos -inputs {INP INN} -drains {P Q} -tail S -rails {VDD P INP S INN Q VDD}" \
+    "venda::cell_end pair_shield" \
+    "quit -noprompt"] \n] pair_shield.tcl]
+set folder [support::generate $script]
+set layout [magfile::read [file join $folder build mag pair_shield.mag]]
+set bundle [lsort -integer -index 1 [magfile::clusters [magfile::layer_rects $layout metal2]]]
+set vias [magfile::layer_rects $layout via1]
+
+test shield-rails {seven rails, the supply drawn twice} -body {
+    llength $bundle
+} -result 7
+
+test shield-taps {lowest rail tied to the ring on both sides only} -body {
+    set shield [lindex $bundle 0]
+    llength [lmap via $vias {
+        if {![magfile::inside [lrange $via 0 1] $shield]} continue
+        set via
+    }]
+} -result 2
+
+test shield-straps {no strap reaches the lowest rail} -body {
+    set top [lindex $bundle 0 3]
+    set lowest [tcl::mathfunc::min {*}[lmap strap [support::straps $layout pmos] {
+        lindex [dict get $strap box] 1
+    }]]
+    expr {$lowest > $top}
+} -result 1
+
+# ============================================================================
 # Sense comparator
 # ============================================================================
 
@@ -496,15 +567,23 @@ test comparator-ports {every port labelled on metal} -body {
     }]
 } -result {{CLK metal3} {DOUT metal3} {INN metal2} {INP metal2} {VDD metal3} {VSS metal3}}
 
-test comparator-islands {36 devices and 13 dummies} -body {
+test comparator-islands {47 devices and 13 dummies} -body {
     list [llength $pmos_islands] [llength $nmos_islands]
-} -result {31 18}
+} -result {40 20}
 
 test comparator-groups {matched rows with dummies at both ends} -body {
     list [support::roles [support::row $pmos_islands pair]] \
         [support::roles [support::row $pmos_islands latch_p]] \
         [support::roles [support::row $nmos_islands latch_n]]
-} -result {DDABBAABBADD DDABDBADD DDABBADD}
+} -result {DDABBAABBAABBAABBADD DDABDBADD DDABBADD}
+
+test comparator-gates {gate length and width of each matched group} -body {
+    lsort -unique [lmap island [concat $pmos_islands $nmos_islands] {
+        if {[dict get $island role] eq ""} continue
+        lassign [dict get $island gate] gx1 gy1 gx2 gy2
+        list [dict get $island group] [expr {$gx2 - $gx1}] [expr {$gy2 - $gy1}]
+    }]
+} -result {{latch_n 550 8000} {latch_p 550 8000} {pair 550 16000}}
 
 test comparator-centroids {centroids of A and B coincide in every group} -body {
     lmap {type group} {pmos pair pmos latch_p nmos latch_n} {
@@ -527,12 +606,21 @@ test comparator-well {well edge at least 3.0 um from every matched PMOS gate} -b
         }
     }
     list [llength $distances] [expr {[tcl::mathfunc::min {*}$distances] >= 3000}]
-} -result {12 1}
+} -result {20 1}
 
-test comparator-group-span {X, P, Q and Y tracks share one span} -body {
+test comparator-group-span {X, P, Q and Y tracks and both shields share one span} -body {
     set tracks [lsort -integer -index 0 [magfile::clusters [magfile::layer_rects $layout {metal3 via2}]]]
-    llength [lsort -unique [lmap track [lrange $tracks end-3 end] {list [lindex $track 1] [lindex $track 3]}]]
+    llength [lsort -unique [lmap track [lrange $tracks end-5 end] {list [lindex $track 1] [lindex $track 3]}]]
 } -result 1
+
+test comparator-shields {shields at equal gaps on both sides of the group} -body {
+    set tracks [lsort -integer -index 0 [magfile::clusters [magfile::layer_rects $layout {metal3 via2}]]]
+    set gaps {}
+    foreach left [lrange $tracks end-5 end-1] right [lrange $tracks end-4 end] {
+        lappend gaps [expr {[lindex $right 0] - [lindex $left 2]}]
+    }
+    list $gaps [expr {$gaps eq [lreverse $gaps]}]
+} -result {{900 300 300 300 900} 1}
 
 test comparator-width {channel within the width of the pair} -body {
     set wells [magfile::layer_rects $layout nwell]

@@ -1,0 +1,41 @@
+* ----------------------------------------------------------------------------
+* mirror_cout.sp    Output capacitance of the read-out mirror at full scale
+* ----------------------------------------------------------------------------
+
+.param vsupply = {vdd}
+.param rl_w    = 2.4u
+.param rl_l    = 172u
+
+.options num_threads=1
+
+.subckt read_port BL WL VSS
+XACCESS BL  WL  MID VSS sg13_lv_nmos w=0.4u l=4u ng=1
+XDATA   MID WL  VSS VSS sg13_lv_nmos w=0.4u l=4u ng=1
+.ends read_port
+
+* full scale as in the comparator bench, the test signal at the foot of R_L
+Vdd VDD 0 {vsupply}
+xmirror RBL OUT VDD readout_mirror
+Ecopy PORT 0 RBL 0 1
+Vunit PORT BL 0
+XPORT BL VDD 0 read_port
+Gfull RBL 0 CUR='20 * i(Vunit)'
+Vsense OUT TOP 0
+XRL TOP FOOT 0 rppd w={rl_w} l={rl_l}
+Vfoot FOOT 0 DC 0 AC 1
+
+.control
+op
+let rl = v(OUT) / i(Vsense)
+let vm = v(OUT)
+ac lin 1 10meg 10meg
+let y = (1 - v(OUT)) / (op1.rl * v(OUT))
+let cout = 1e15 * imag(y) / (2 * pi * 1e7)
+let rl_k = op1.rl / 1000
+let vm = op1.vm
+echo "vm_full_v = $&vm"
+echo "rl_kohm = $&rl_k"
+echo "mirror_cout_ff = $&cout"
+.endc
+
+.end

@@ -17,12 +17,17 @@ The cells signed off so far are listed below.
 |---|---|---|
 | readout_mirror | 4:1 cascoded PMOS read-out mirror of the column, ports RBL, OUT, VDD | mirror row 8:2 of W 4 um, L 4 um islands, cascode row 16:4 of W 12 um, L 0.6 um islands, two dummies at each end of each row |
 | mirror_1to4 | 1:4 PMOS library mirror, ports IN, OUT, VDD | 2:8 of W 4 um, L 2 um islands, two dummies at each end |
+| sense_comparator | PMOS-input StrongARM comparator with a NOR hold latch, ports INP, INN, CLK, DOUT, VDD, VSS | input pair of 8 + 8 W 16 um, L 0.55 um islands (ABBA four times), latch pairs of 2 + 2 W 8 um islands, switch rows, two dummies at each end of each matched row |
 
 Every cascode gate of the read-out mirror sits on RBL. The wide, short
 cascodes run in weak inversion, so they hold the drains of the diode and
 output devices at the same voltage without lowering RBL, and the output
 conductance of the mirror row drops out of the ratio. The gain figures and
 the design choice are given in `doc/readout_gain.rst`.
+
+The comparator evaluates while CLK is high and holds DOUT through the reset
+phase, with DOUT = 1 when INP is above INN. Its offset, delay and the
+studies behind its sizing are given in `doc/comparator.rst`.
 
 ## 2 Library
 
@@ -40,6 +45,7 @@ after the kit's magicrc. The procedures are listed below.
 | dry_run | a drawing script in a scratch cell that is deleted afterwards, and returns the script's result |
 | channel_tracks | no geometry, but returns the x spans in nm of vertical Metal3 tracks set side by side, one per net |
 | route_channel | Metal2 runs from rail bundles to their nets' tracks with a Via2 on each, and the Metal3 tracks, with equal runs and spans for the nets of a matched group |
+| channel_shield | a Metal3 strip of one net beside a matched group of tracks, tied by a Via2 to each of that net's rails beneath it |
 
 Every matched island carries a `group=` and a `role=` label on the comment
 layer at its gate, which reach neither GDS nor the extracted netlist.
@@ -52,7 +58,7 @@ keeps only the kit's enclosure of the tie ring.
 
 ## 3 Use
 
-Two commands serve the project.
+The commands below serve the project.
 
 | Command | Action |
 |---|---|
