@@ -21,8 +21,10 @@ set switch_l      0.55
 set tail_count    2
 
 # spacing in nm
-set row_gap       1000
-set channel_gap   1000
+set row_gap          1000
+set channel_gap      1000
+set split_vdd_length 12880
+set split_vss_length 8400
 
 venda::cell_begin sense_comparator
 
@@ -50,6 +52,13 @@ venda::cell_begin sense_comparator
 # this row across the open channel, 0.15 fF more than X, so that rail must
 # be a supply. CLKB drives all four resets and keeps P and Q apart.
 
+# QN also drives the output stage O, whose gate straps run beside DOUT and
+# the supply in both switch rows. These straps give QN about 3.3 fF more
+# to DOUT and 2 fF more to each supply than QL has. QN therefore
+# takes the last rail of both switch rows, beside only the ring, and QL the
+# rail under VSS in the PMOS row and under DOUT in the NMOS row. Rails two
+# apart couple by less than 0.05 fF, so only the nearest rail counts.
+
 # The pair's bundle starts and ends on VDD with the tail in the middle, so
 # INP and INN, and P and Q, meet mirrored neighbours. With VDD beside INN
 # only, Magic extracted 8.8 fF from INP to VDD against 14.1 fF from INN.
@@ -63,7 +72,7 @@ set rows [list \
         -nets {A {gate Y drain X source P} B {gate X drain Q source Y}}] \
     switch_p [list venda::finger_array -type pmos -w $switch_p_w -l $switch_l \
         -pattern "UCEF${tail_half}K${tail_half}HGOV" -matched 0 -uniform 1 \
-        -rails {CLKT VSS CLK QL SN1 Y VDD X SN2 QN CLKB S DOUT CLKX} \
+        -rails {CLKT CLKX CLK CLKB S DOUT VSS QL SN1 Y VDD X SN2 QN} \
         -nets {
             T {gate CLKT drain S    source VDD}
             K {gate VSS  drain S    source VDD}
@@ -79,7 +88,7 @@ set rows [list \
         -inputs {Y X} -drains {X Y} -tail VSS -group latch_n -rails {X VSS Y}] \
     switch_n [list venda::finger_array -type nmos -w $switch_n_w -l $switch_l \
         -pattern UCABPXYQKJOV -matched 0 -uniform 1 \
-        -rails {VSS CLKT CLK QL X P CLKB Q Y QN DOUT CLKX} \
+        -rails {VSS CLKT CLK CLKX DOUT QL X P CLKB Q Y QN} \
         -nets {
             U {gate CLKB drain CLKX source VSS}
             V {gate CLKX drain CLKT source VSS}
@@ -116,7 +125,15 @@ foreach {name command} $rows {
 # on each side gives X and Y the same outer neighbour. Without them, Magic
 # extracted 0.9 fF more from Y to the S track and 0.7 fF more from X to
 # the ring of the NMOS switch row.
-set order {DOUT QL QN CLKT CLKX CLK CLKB VDD S VSS "" "" Y Q P X "" ""}
+
+# QL and QN take neighbouring tracks with a VDD shield beyond QL. Beyond
+# QN lies a split slot, a VDD piece at the top and a VSS piece across the
+# VSS rail of the NMOS switch row, then a full VDD shield. The piece
+# lengths trim the supply coupling of QN to that of QL and were set from
+# the Magic extraction. CLKX, CLK and DOUT take the right end of the
+# channel, which shortens the DOUT rail beside QL and keeps the clock
+# rails beyond it out of the channel where DOUT is absent.
+set order {VSS VDD "" QL QN "" "" CLKT CLKB S "" "" Y Q P X "" "" CLKX CLK DOUT}
 set pitch [expr {[venda::style track_width] + [venda::style track_space]}]
 set lefts [lmap name {latch_p switch_p latch_n switch_n} {
     lindex [dict get $geometry $name bounds] 0
@@ -127,13 +144,23 @@ set tracks [venda::channel_tracks $order [expr {$channel_right - $channel_width}
 set boxes [venda::route_channel $tracks $bundles {{X P Q Y} {QN QL}}]
 
 # shields
-lassign [dict get $boxes Y] - low - high
-foreach {net step} {Y -2 X 2} {
-    lassign [dict get $tracks $net] x1 x2
+foreach {supply net step} {VSS Y -2 VSS X 2 VDD QL -1 VDD QN 2} {
+    lassign [dict get $boxes $net] x1 low x2 high
     set shift [expr {$step * $pitch}]
-    venda::channel_shield VSS [list [expr {$x1 + $shift}] $low [expr {$x2 + $shift}] $high] \
+    venda::channel_shield $supply [list [expr {$x1 + $shift}] $low [expr {$x2 + $shift}] $high] \
         $tracks $bundles
 }
+
+# split shield beside QN
+lassign [dict get $boxes QN] x1 low x2 high
+set x1 [expr {$x1 + $pitch}]
+set x2 [expr {$x2 + $pitch}]
+lassign [dict get $geometry switch_n rails VSS] bottom top
+set centre [expr {($bottom + $top) / 2}]
+set half [expr {$split_vss_length / 2}]
+venda::channel_shield VDD [list $x1 [expr {$high - $split_vdd_length}] $x2 $high] $tracks $bundles
+venda::channel_shield VSS [list $x1 [expr {$centre - $half}] $x2 [expr {$centre + $half}]] \
+    $tracks $bundles
 
 # ============================================================================
 # Ports

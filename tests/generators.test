@@ -610,17 +610,37 @@ test comparator-well {well edge at least 3.0 um from every matched PMOS gate} -b
 
 test comparator-group-span {X, P, Q and Y tracks and both shields share one span} -body {
     set tracks [lsort -integer -index 0 [magfile::clusters [magfile::layer_rects $layout {metal3 via2}]]]
-    llength [lsort -unique [lmap track [lrange $tracks end-5 end] {list [lindex $track 1] [lindex $track 3]}]]
+    llength [lsort -unique [lmap track [lrange $tracks end-8 end-3] {list [lindex $track 1] [lindex $track 3]}]]
 } -result 1
 
 test comparator-shields {shields at equal gaps on both sides of the group} -body {
     set tracks [lsort -integer -index 0 [magfile::clusters [magfile::layer_rects $layout {metal3 via2}]]]
     set gaps {}
-    foreach left [lrange $tracks end-5 end-1] right [lrange $tracks end-4 end] {
+    foreach left [lrange $tracks end-8 end-4] right [lrange $tracks end-7 end-3] {
         lappend gaps [expr {[lindex $right 0] - [lindex $left 2]}]
     }
     list $gaps [expr {$gaps eq [lreverse $gaps]}]
 } -result {{900 300 300 300 900} 1}
+
+test comparator-right-end {DOUT on the last track and CLK on the one before} -body {
+    set tracks [lsort -integer -index 0 [magfile::clusters [magfile::layer_rects $layout {metal3 via2}]]]
+    lmap track [lrange $tracks end-1 end] {
+        set names {}
+        foreach label [dict get $layout labels] {
+            lassign $label layer x y text
+            if {$layer eq "metal3" && [magfile::inside [list $x $y] $track]} {
+                lappend names $text
+            }
+        }
+        set names
+    }
+} -result {CLK DOUT}
+
+test comparator-split-shield {one slot beside QN holds a VDD and a VSS piece} -body {
+    set tracks [magfile::clusters [magfile::layer_rects $layout {metal3 via2}]]
+    set lefts [lmap track $tracks {lindex $track 0}]
+    expr {[llength $lefts] - [llength [lsort -unique $lefts]]}
+} -result 1
 
 test comparator-width {channel within the width of the pair} -body {
     set wells [magfile::layer_rects $layout nwell]
