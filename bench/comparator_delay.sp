@@ -38,8 +38,9 @@ Vsign SIGN 0 PWL(0 -1 {tstep-1n} -1 {tstep-0.9n} 1 {2*tstep-1n} 1 {2*tstep-0.9n}
 Einp INP 0 VOL='v(CM) + 0.5 * overdrive * v(SIGN)'
 Einn INN 0 VOL='v(CM) - 0.5 * overdrive * v(SIGN)'
 
-* device under test
-xdut INP INN CLK DOUT VDD 0 sense_comparator
+* device under test, on its own supply source
+Vddc VDDC 0 {vsupply}
+xdut INP INN CLK DOUT VDDC 0 sense_comparator
 Cdout DOUT 0 10f
 
 .csparam period = {tstep}
@@ -60,10 +61,19 @@ let rise_ns = 1e9 * (t_rise - t_clk1)
 let fall_ns = 1e9 * (t_fall - t_clk2)
 let worst   = max(rise_ns, fall_ns)
 let vcm     = v(CM)[0]
+let t_rst   = period + settle - 0.5e-9
+let t_from  = period
+let t_to    = 2 * period
+meas tran i_reset find i(Vddc) at=$&t_rst
+meas tran i_step avg i(Vddc) from=$&t_from to=$&t_to
+let reset_ua = -1e6 * i_reset
+let step_ua  = -1e6 * i_step
 echo "clk_dout_rise_ns = $&rise_ns"
 echo "clk_dout_fall_ns = $&fall_ns"
 echo "clk_dout_ns = $&worst"
 echo "vcm_v = $&vcm"
+echo "idd_reset_ua = $&reset_ua"
+echo "idd_mean_ua = $&step_ua"
 .endc
 
 .end

@@ -152,9 +152,9 @@ Table 2 gives the check and the status of each case.
    |     | nominal 1.5 mV, so the strobe  | settling, case1_strobe.py  |            | (mac_decision bench,       |
    |     | leaves 1.4 sigma               |                            |            | sequencer strobe)          |
    +-----+--------------------------------+----------------------------+------------+----------------------------+
-   | 2   | Comparator offset measured     | Hand estimate of R_L C_in, | yes, as a  | not built yet              |
-   |     | without the source resistance  | case2_input_pole.py        | bench gap  | (sense_comparator and its  |
-   |     | of the column                  |                            |            | bench)                     |
+   | 2   | Comparator offset measured     | Hand estimate of R_L C_in, | yes, as a  | built, the bench drives    |
+   |     | without the source resistance  | case2_input_pole.py        | bench gap  | both inputs through R_L    |
+   |     | of the column                  |                            |            | (Section 4)                |
    +-----+--------------------------------+----------------------------+------------+----------------------------+
    | 3   | Layout check passes a group    | Reading of the definition  | yes        | not built yet (layout      |
    |     | that has lost all its labels   | of the check, no program   |            | check)                     |
@@ -260,7 +260,8 @@ together.
 The comparator bench drives each input through R_L and the output capacitance
 of ``readout_mirror``, at the full-scale common mode of each corner, and
 places its strobes at the step period of the column. The rule is carried by
-``sense_comparator`` and its bench, neither of which is built yet.
+``sense_comparator`` and ``bench/comparator.sp``, and Section 4 gives what
+the built comparator showed.
 
 
 2.3 Layout check without a list of expected groups
@@ -635,3 +636,70 @@ PDK=ihp-sg13g2.
    | T2   | ngspice transient, as T1                     | Case (16, 0) to (0, 0) at ss_hot with    |
    |      |                                              | 0.25 pF and 0.05 pF on OUT               |
    +------+----------------------------------------------+------------------------------------------+
+
+
+4 Review of the sense comparator
+================================
+
+``sense_comparator`` and its offset bench were built against the rule of
+Section 2.2 (Sense comparator, the project's datasheet ``doc/comparator.rst``,
+cited below as the datasheet). Driving the inputs through R_L exposed
+faults that ideal sources hide, and Table 10 lists them with their fixes
+and the tests or runs that cover them. Each was found in a run of the cell
+or of a schematic variant, and the variants are not kept in the repository.
+
+.. table:: Table 10: Faults found in the sense comparator
+
+   +-----+-----------------------------------+----------+---------------------------------+--------------------------+
+   | No. | Failing case                      | Severity | Fix or reason for none          | Covered by               |
+   +=====+===================================+==========+=================================+==========================+
+   | 1   | In an earlier layout the pair's   | serious  | A VDD rail at each end of the   | comp_offset (run S5 of   |
+   |     | VDD rail lay beside INN only, 5.2 |          | pair's bundle, and a keeper XK  | the datasheet), study    |
+   |     | fF more than INP. Behind R_L the  |          | that holds the pair on through  | deck comparator_skew     |
+   |     | tail edge kicks both inputs, and  |          | reset and cuts the step of the  | (run K1), generator      |
+   |     | the extracted cell read -3.3 mV   |          | tail node. The same 5.2 fF now  | tests of the rail order. |
+   |     | nominal against -0.4 mV with      |          | moves the offset by 0.36 to     |                          |
+   |     | ideal sources.                    |          | 0.58 mV.                        |                          |
+   +-----+-----------------------------------+----------+---------------------------------+--------------------------+
+   | 2   | With W 1 um reset switches X, Y,  | serious  | NMOS switches of W 4 um, which  | reversals and            |
+   |     | P and Q were still settling when  |          | settle within the pulse.        | hold_failures of the     |
+   |     | the 3 ns equaliser opened, so     |          |                                 | offset bench, printed in |
+   |     | each decision pushed the next one |          |                                 | every run.               |
+   |     | the other way. At ss_hot the      |          |                                 |                          |
+   |     | decisions alternated over 50      |          |                                 |                          |
+   |     | strobes of a ramp.                |          |                                 |                          |
+   +-----+-----------------------------------+----------+---------------------------------+--------------------------+
+   | 3   | The outermost islands of device A | moderate | The outermost device islands    | Generator test of the    |
+   |     | faced the dummies, so P took 1.4  |          | face their neighbours of B, so  | nets across each drain   |
+   |     | fF more from VDD and 1.5 fF less  |          | each drain sees the other once  | gap.                     |
+   |     | from the tail than Q.             |          | and the tail elsewhere.         |                          |
+   +-----+-----------------------------------+----------+---------------------------------+--------------------------+
+   | 4   | QN and QL, which reach X and Y    | serious  | Rail and track orders of the    | tools/cap_balance.tcl on |
+   |     | through the NOR gates, differed   |          | switch rows and the channel     | the extracted cell (run  |
+   |     | by 8 fF, mostly to the clocks.    |          | rearranged, now within 0.35 fF. | B1 of the datasheet).    |
+   |     | The same differences added to the |          |                                 |                          |
+   |     | schematic moved the offset by     |          |                                 |                          |
+   |     | -0.5 mV at tt.                    |          |                                 |                          |
+   +-----+-----------------------------------+----------+---------------------------------+--------------------------+
+   | 5   | At ss_hot the sigma through R_L   | serious  | None yet. A stronger keeper,    | comp_offset, open in     |
+   |     | is 0.60 mV against 0.44 mV with   |          | a smaller input capacitance or  | signoff/pending.         |
+   |     | ideal sources, and comp_offset is |          | a preamplifier would cut the    |                          |
+   |     | missed (2.03 mV, and 1.506 mV at  |          | kick, each at a cost in current |                          |
+   |     | fs).                              |          | or in the input pole.           |                          |
+   +-----+-----------------------------------+----------+---------------------------------+--------------------------+
+   | 6   | A change of decision leaves up to | moderate | None in the comparator. The     | Study deck               |
+   |     | about 0.4 mV in the read-out      |          | column benches must carry it,   | comparator_mirror (run   |
+   |     | mirror for the next step at       |          | and only the first step after a | M1 of the datasheet),    |
+   |     | ss_hot.                           |          | conversion follows a change.    | mac_transfer once built. |
+   +-----+-----------------------------------+----------+---------------------------------+--------------------------+
+   | 7   | One strobe per nanosecond, as the | moderate | The bench steps at 32 ns with   | Offset bench.            |
+   |     | plan asks, is shorter than the    |          | the column's equaliser pulse,   |                          |
+   |     | clock-to-DOUT delay (3.6 to 7.7   |          | CLK rising 16 ns into the step. |                          |
+   |     | ns) and than the input pole (near |          |                                 |                          |
+   |     | 20 ns), so it would measure the   |          |                                 |                          |
+   |     | bench.                            |          |                                 |                          |
+   +-----+-----------------------------------+----------+---------------------------------+--------------------------+
+
+The input pole of Section 2.2 remains. The pair holds about 0.8 pF of gate
+per side, so R_L C is near 17 ns at ss_hot, and it was not simulated with
+the column.

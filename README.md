@@ -84,6 +84,6 @@ The repository is laid out as follows.
 | `netlist/` | schematics for LVS and benches, written apart from the generators |
 | `bench/` | ngspice decks of the specification's benches |
 | `signoff/` | sign-off configuration, locked limits, pending list |
-| `tools/` | layout reader |
+| `tools/` | layout reader, antenna marker count, coupling balance of mirror net pairs |
 | `tests/` | tcltest files, own cases in `tests/cases/`, fault patches in `tests/faults/` |
 | `doc/` | reports and the design review table |
