@@ -40,24 +40,24 @@ them carries its group label for the layout check.
 
 .. table:: Table 2: Devices of sense_comparator
 
-   ============== ======== ======= ======= ==================================
-   Devices        Type     W       L       Role
-   ============== ======== ======= ======= ==================================
-   XA1 to XA8     PMOS     16 um   0.55 um input, gate INP, drain P, source S
-   XB1 to XB8     PMOS     16 um   0.55 um input, gate INN, drain Q, source S
-   XT1, XT2       PMOS     4 um    0.55 um tail, gate CLKT
-   XK             PMOS     4 um    0.55 um keeper, gate VSS, drain S
-   XLPA1, XLPA2   PMOS     8 um    0.55 um latch, X from P, gate Y
-   XLPB1, XLPB2   PMOS     8 um    0.55 um latch, Y from Q, gate X
-   XLNA1, XLNA2   NMOS     8 um    0.55 um latch, X to VSS, gate Y
-   XLNB1, XLNB2   NMOS     8 um    0.55 um latch, Y to VSS, gate X
-   XRP to XRY     NMOS     4 um    0.55 um reset of P, Q, X, Y, gate CLKB
-   XCP, XCN       PMOS/NMOS 4 um   0.55 um clock inverter, CLK to CLKB
-   XDP1 to XDN2   PMOS/NMOS 4 um   0.55 um two inverters, CLKB to CLKT
-   XN1P to XN2B   PMOS/NMOS 4 um   0.55 um NOR latch, QN = NOR(Y, QL),
-                                           QL = NOR(X, QN)
-   XOP, XON       PMOS/NMOS 4 um   0.55 um output driver, DOUT = not QN
-   ============== ======== ======= ======= ==================================
+   ============ ========== ===== ======= ==================================
+   Devices      Type       W     L       Role
+   ============ ========== ===== ======= ==================================
+   XA1 to XA8   PMOS       16 um 0.55 um input, gate INP, drain P, source S
+   XB1 to XB8   PMOS       16 um 0.55 um input, gate INN, drain Q, source S
+   XT1, XT2     PMOS       4 um  0.55 um tail, gate CLKT
+   XK           PMOS       4 um  0.55 um keeper, gate VSS, drain S
+   XLPA1, XLPA2 PMOS       8 um  0.55 um latch, X from P, gate Y
+   XLPB1, XLPB2 PMOS       8 um  0.55 um latch, Y from Q, gate X
+   XLNA1, XLNA2 NMOS       8 um  0.55 um latch, X to VSS, gate Y
+   XLNB1, XLNB2 NMOS       8 um  0.55 um latch, Y to VSS, gate X
+   XRP to XRY   NMOS       4 um  0.55 um reset of P, Q, X, Y, gate CLKB
+   XCP, XCN     PMOS, NMOS 4 um  0.55 um clock inverter, CLK to CLKB
+   XDP1 to XDN2 PMOS, NMOS 4 um  0.55 um two inverters, CLKB to CLKT
+   XN1P to XN2B PMOS, NMOS 4 um  0.55 um NOR latch, QN = NOR(Y, QL),
+                                         QL = NOR(X, QN)
+   XOP, XON     PMOS, NMOS 4 um  0.55 um output driver, DOUT = not QN
+   ============ ========== ===== ======= ==================================
 
 Each side of the input pair has 70.4 um2 of gate, eight islands of
 W 16 um, L 0.55 um in the order DD ABBA ABBA ABBA ABBA DD. The gate length
@@ -122,15 +122,15 @@ from QN alone, so QN and QL cannot match it exactly.
 
 .. table:: Table 3: Wiring balance of the extracted cell
 
-   ========= ======================= ======================== ==============
-   Pair      Total capacitance       Largest difference       Difference of
-                                     per neighbour            the totals
-   ========= ======================= ======================== ==============
-   INP, INN  38.92 / 38.95 fF               S, -0.037 fF                -0.030 fF
-   P, Q      87.70 / 87.76 fF                 Y against X, -0.053 fF                  -0.058 fF
-   X, Y      72.34 / 72.46 fF                 VSS, -0.080 fF                  -0.114 fF
-   QN, QL    47.31 / 47.62 fF                DOUT, -0.347 fF                 -0.306 fF
-   ========= ======================= ======================== ==============
+   ======== ================== ====================== =============
+   Pair     Totals             Largest difference     Difference of
+                               per neighbour          the totals
+   ======== ================== ====================== =============
+   INP, INN 38.92 fF, 38.95 fF S, -0.037 fF           -0.030 fF
+   P, Q     87.70 fF, 87.76 fF Y against X, -0.053 fF -0.058 fF
+   X, Y     72.34 fF, 72.46 fF VSS, -0.080 fF         -0.114 fF
+   QN, QL   47.31 fF, 47.62 fF DOUT, -0.347 fF        -0.306 fF
+   ======== ================== ====================== =============
 
 Extraction carries capacitance only, no wire resistance, as for every cell
 but the read-out mirror.
@@ -165,23 +165,23 @@ hysteresis_mv their difference. The bench prints the figures of Table 4.
 
 .. table:: Table 4: Figures of the comparator bench
 
-   =================== ========================================================= =====
-   Figure              Meaning                                                   Unit
-   =================== ========================================================= =====
-   offset_mv           INP - INN at which the decisions change, mean of the two  mV
-                       ramps
-   hysteresis_mv       rising-ramp threshold less falling-ramp threshold         mV
-   offset_up_mv,       threshold of each ramp                                    mV
+   ============== ==================================================== =====
+   Figure         Meaning                                              Unit
+   ============== ==================================================== =====
+   offset_mv      INP - INN at which the decisions change, mean of the mV
+                  two ramps
+   hysteresis_mv  rising-ramp threshold less falling-ramp threshold    mV
+   offset_up_mv,  threshold of each ramp                               mV
    offset_down_mv
-   hold_failures       decisions that DOUT did not keep to the next rising edge,  count
-                       more than 1 mV from the threshold
-   late_decisions      the same within 1 mV of the threshold                     count
-   undecided           strobes with DOUT between 20 % and 80 % of VDD at the end  count
-                       of evaluation
-   reversals           changes of decision beyond one per ramp                   count
-   ramp_centre_mv      foot difference that centres the ramp                     mV
-   vcm_v               common mode at the start                                  V
-   =================== ========================================================= =====
+   hold_failures  decisions that DOUT did not keep to the next rising  count
+                  edge, more than 1 mV from the threshold
+   late_decisions the same within 1 mV of the threshold                count
+   undecided      strobes with DOUT between 20 % and 80 % of VDD at    count
+                  the end of evaluation
+   reversals      changes of decision beyond one per ramp              count
+   ramp_centre_mv foot difference that centres the ramp                mV
+   vcm_v          common mode at the start                             V
+   ============== ==================================================== =====
 
 If either ramp shows no change of decision the bench prints no offset_mv,
 so the run fails. Row comp_offset holds the mean of offset_mv plus and
@@ -192,8 +192,9 @@ tcltest cases (``tests/bench.test``): an ideal stand-in comparator with a
 set offset of either sign, offsets just past 1.5 mV of either sign, a
 hysteresis that the mean must remove, offsets outside the ramp of either
 sign, a stand-in whose DOUT is 1 in every reset phase, and a missing or
-garbled comparator. The ramp moves 0.3 mV per strobe, so the mean of the
-two interleaved thresholds lies within 0.075 mV of the stand-in's offset.
+garbled comparator. The ramp moves 0.3 mV per strobe at the foot, so the
+mean of the two interleaved thresholds lies within 0.075 mV of the
+stand-in's offset.
 
 4.2 Delay
 ---------
@@ -247,16 +248,16 @@ below 0.42 mV. Table 5 sets it against the runs.
 
 .. table:: Table 5: Offset sigma, hand calculation and simulation
 
-   ====================================== ================= ==========
-   Source                                 Sigma             Run
-   ====================================== ================= ==========
-   hand, threshold of the pair            0.371 mV          Section 5.1
-   hand, pair with current factor         0.42 to 0.53 mV   Section 5.1
-   ideal sources, tt, 20 samples          0.418 mV          I1
-   ideal sources, ss_hot, 20 samples      0.435 mV          I1
-   through R_L, tt, 20 samples            0.430 mV          S5
-   through R_L, ss_hot, 20 samples        0.601 mV          S5
-   ====================================== ================= ==========
+   ================================= =============== ===========
+   Source                            Sigma           Run
+   ================================= =============== ===========
+   hand, threshold of the pair       0.371 mV        Section 5.1
+   hand, pair with current factor    0.42 to 0.53 mV Section 5.1
+   ideal sources, tt, 20 samples     0.418 mV        I1
+   ideal sources, ss_hot, 20 samples 0.435 mV        I1
+   through R_L, tt, 20 samples       0.430 mV        S5
+   through R_L, ss_hot, 20 samples   0.601 mV        S5
+   ================================= =============== ===========
 
 With ideal sources the sampled sigma sits at the low end of the pair's
 range at both corners, so the latch and the switches add little, and a
@@ -273,16 +274,16 @@ plus and minus three sigma.
 
 .. table:: Table 6: Offset per corner, extracted, 20 samples
 
-   ======= ====== ======= ======== ========= ========= ======== ======== =========
-   Corner  VCM    Mean    Sigma    Mean - 3  Mean + 3  Smallest Largest  Met
-                                   sigma     sigma
-   ======= ====== ======= ======== ========= ========= ======== ======== =========
+   ======= ======= ========= ======== ========= ========= ========= ========= ===
+   Corner  VCM     Mean      Sigma    Mean - 3  Mean + 3  Smallest  Largest   Met
+                                      sigma     sigma
+   ======= ======= ========= ======== ========= ========= ========= ========= ===
    tt      0.419 V +0.165 mV 0.430 mV -1.126 mV +1.456 mV -0.589 mV +0.999 mV yes
    ss_hot  0.238 V +0.225 mV 0.601 mV -1.579 mV +2.028 mV -0.936 mV +1.257 mV no
    ff_cold 0.660 V +0.111 mV 0.414 mV -1.132 mV +1.354 mV -0.708 mV +0.888 mV yes
    sf      0.425 V +0.154 mV 0.407 mV -1.068 mV +1.376 mV -0.585 mV +0.996 mV yes
    fs      0.412 V +0.161 mV 0.448 mV -1.183 mV +1.506 mV -0.592 mV +1.105 mV no
-   ======= ====== ======= ======== ========= ========= ======== ======== =========
+   ======= ======= ========= ======== ========= ========= ========= ========= ===
 
 Row comp_offset is missed at ss_hot by 0.53 mV and at fs by 0.006 mV. Every
 sample kept every decision through reset (hold_failures 0 in all 100 runs),
@@ -311,14 +312,16 @@ inputs within 0.04 fF of each other, worth about 4 uV.
 Through R_L the sigma at ss_hot is 0.601 mV against 0.435 mV with ideal
 sources (runs S5 and I1), while at tt the two agree (0.430 mV and 0.418 mV).
 The difference adds about 0.41 mV in quadrature, and this term, not the
-pair's own mismatch, is what misses the row. The likely cause is the kick
-of the tail edge into the 20.8 kohm inputs, divided unequally by the
-mismatch of the two gate capacitances, which is largest at ss_hot because
-the common mode is lowest there (0.24 V) and the pair starts with the
-largest gate drive. No run isolated that cause. The levers are a
-smaller step of S (a stronger keeper, at more static current), a smaller
-input capacitance against the same mismatch, or a preamplifier that takes
-the latch off the inputs.
+pair's own mismatch, is what misses the row. Its cause is not isolated.
+The schematic shows the same excess at ss_hot, 0.72 mV through R_L
+against 0.47 mV with ideal sources (run I2). Runs of schematic variants at
+ss_hot, which are not kept in the repository, showed no gain from a keeper
+of twice the width or from a tail that is always on, and a tenth less
+sigma with 30 fF capacitors from P to INN and from Q to INP. That points to the feedback
+of the drains onto the inputs through the gate-drain capacitance of the
+pair, which ideal sources suppress, as the larger part. Neutralising
+capacitors, a cascode between the pair and the latch, or a preamplifier
+are the levers, each at a cost in area, headroom or current.
 
 When each input is fed by its own read-out mirror instead of a copy of the
 current (run M1), the offset agrees with the offset bench within 0.01 mV
@@ -337,15 +340,15 @@ extracted netlist without mismatch (run D1).
 
 .. table:: Table 7: Clock-to-DOUT delay at 1.5 mV
 
-   ======= ============= ============= ============= =============
-   Corner  VCM           Rising DOUT   Falling DOUT  Supply, reset
-   ======= ============= ============= ============= =============
-   tt      0.419 V       3.99 ns       4.79 ns       123 uA
-   ss_hot  0.238 V       6.50 ns       7.68 ns       92 uA
-   ff_cold 0.660 V       3.08 ns       3.58 ns       132 uA
-   sf      0.425 V       3.92 ns       4.71 ns       132 uA
-   fs      0.412 V       4.06 ns       4.85 ns       117 uA
-   ======= ============= ============= ============= =============
+   ======= ======= =========== ============ =============
+   Corner  VCM     Rising DOUT Falling DOUT Supply, reset
+   ======= ======= =========== ============ =============
+   tt      0.419 V 3.99 ns     4.79 ns      123 uA
+   ss_hot  0.238 V 6.50 ns     7.68 ns      92 uA
+   ff_cold 0.660 V 3.08 ns     3.58 ns      132 uA
+   sf      0.425 V 3.92 ns     4.71 ns      132 uA
+   fs      0.412 V 4.06 ns     4.85 ns      117 uA
+   ======= ======= =========== ============ =============
 
 The clock-to-DOUT delay at 1.5 mV is 4.79 ns at tt and 7.68 ns at ss_hot,
 the falling edge being the slower (run D2). The schematic gives 3.59 ns and
@@ -369,8 +372,8 @@ own current at full scale, and it counts against the stretch row e_dec.
 The points below are open or were not done.
 
 * Row comp_offset is missed at ss_hot (2.03 mV) and at fs (1.506 mV), for
-  the reason of Section 5.3. The three levers named there trade against
-  the keeper current and the input pole, and none was tried in full.
+  the reason of Section 5.3. Of the levers named there only ideal
+  neutralising capacitors were tried, on the schematic.
 * The plan asks for one strobe per nanosecond. With a clock-to-DOUT delay
   of 3.6 ns to 7.7 ns and inputs that settle through R_L with a time
   constant near 20 ns, such a rate measures the bench, not the comparator,
@@ -397,27 +400,29 @@ own ``--out`` folder.
 
 .. table:: Table 8: Runs
 
-   === ================================================================ ==========================================
-   Run Command                                                          Netlist and corners
-   === ================================================================ ==========================================
-   S5  ``signoff run signoff/cim_column.toml``                          extracted, 5 corners, 20 samples each
-   B1  ``tclsh tools/cap_balance.tcl build/signoff/cim_column/          extracted netlist of S5
-       netlists/sense_comparator.spice INP INN P Q X Y QN QL SN1 SN2``
-   D1  ``signoff sim signoff/cim_column.toml comparator_delay           extracted, each corner, no mismatch
+   === =========================================================== =====================================
+   Run Command                                                     Netlist and corners
+   === =========================================================== =====================================
+   S5  ``signoff run signoff/cim_column.toml``                     extracted, 5 corners, 20 samples each
+   B1  ``tclsh tools/cap_balance.tcl NETLIST INP INN P Q X Y QN QL extracted netlist of S5
+       SN1 SN2``, NETLIST the extracted comparator of S5
+   D1  ``signoff sim signoff/cim_column.toml comparator_delay      extracted, each corner, no mismatch
        mirror_cout comparator --corner C --samples 0``
-   D2  ``signoff sim signoff/cim_column.toml comparator_delay           extracted, each corner, no mismatch, with
-       --corner C --samples 0``                                         the supply current
-   D3  ``signoff sim signoff/cim_column.toml comparator_delay           schematic, tt and ss_hot
+   D2  ``signoff sim signoff/cim_column.toml comparator_delay      extracted, each corner, no mismatch,
+       --corner C --samples 0``                                    with the supply current
+   D3  ``signoff sim signoff/cim_column.toml comparator_delay      schematic, tt and ss_hot
        --corner C --samples 0 --schematic``
-   N1  ``signoff sim signoff/cim_column.toml comparator                 schematic, tt and ss_hot
+   N1  ``signoff sim signoff/cim_column.toml comparator            schematic, tt and ss_hot
        --corner C --samples 0 --schematic``
-   C1  as D1, bench mirror_cout                                         extracted readout_mirror, each corner
-   K1  ``signoff sim signoff/cim_column.toml comparator_skew            extracted, tt and ss_hot
+   C1  as D1, bench mirror_cout                                    extracted readout_mirror, each corner
+   K1  ``signoff sim signoff/cim_column.toml comparator_skew       extracted, tt and ss_hot
        comparator_mirror --corner C --samples 0``
-   M1  as K1, bench comparator_mirror                                   extracted, tt and ss_hot
-   I1  ``signoff sim signoff/cim_column.toml comparator_ideal           extracted, tt and ss_hot, 20 samples
+   M1  as K1, bench comparator_mirror                              extracted, tt and ss_hot
+   I1  ``signoff sim signoff/cim_column.toml comparator_ideal      extracted, tt and ss_hot, 20 samples
        --corner C --samples 20``
-   === ================================================================ ==========================================
+   I2  ``signoff sim signoff/cim_column.toml comparator            schematic, ss_hot, 20 samples
+       comparator_ideal --corner ss_hot --samples 20 --schematic``
+   === =========================================================== =====================================
 
 C stands for a corner. Run D2 was made after the supply current was added
 to the delay bench, at the commit that adds this datasheet.

@@ -35,7 +35,7 @@ them.
    |     | alone, and unequal pedestals      |          |                                 | mac_margin. rw_errors.   |
    |     | shift every count by one.         |          |                                 |                          |
    +-----+-----------------------------------+----------+---------------------------------+--------------------------+
-   | 2   | A PMOS-input StrongARM resets     | serious  | A NOR set-reset latch follows   | Comparator bench, DOUT   |
+   | 2   | A PMOS-input StrongARM resets     | serious  | A NOR set-reset latch follows   | Row comp_hold, DOUT      |
    |     | both outputs low. Behind a NAND   |          | the comparator and holds DOUT   | held through reset for   |
    |     | set-reset latch DOUT is then 1 in |          | through reset.                  | both answers. code_err.  |
    |     | every reset phase, the counter    |          |                                 |                          |
@@ -681,11 +681,13 @@ or of a schematic variant, and the variants are not kept in the repository.
    |     | schematic moved the offset by     |          |                                 |                          |
    |     | -0.5 mV at tt.                    |          |                                 |                          |
    +-----+-----------------------------------+----------+---------------------------------+--------------------------+
-   | 5   | At ss_hot the sigma through R_L   | serious  | None yet. A stronger keeper,    | comp_offset, open in     |
-   |     | is 0.60 mV against 0.44 mV with   |          | a smaller input capacitance or  | signoff/pending.         |
-   |     | ideal sources, and comp_offset is |          | a preamplifier would cut the    |                          |
-   |     | missed (2.03 mV, and 1.506 mV at  |          | kick, each at a cost in current |                          |
-   |     | fs).                              |          | or in the input pole.           |                          |
+   | 5   | At ss_hot the sigma through R_L   | serious  | None yet. The excess points to  | comp_offset, open in     |
+   |     | is 0.60 mV against 0.44 mV with   |          | the drains feeding back through |                          |
+   |     | ideal sources, and comp_offset is |          | the pair's gate-drain           | signoff/pending.         |
+   |     | missed (2.03 mV, and 1.506 mV at  |          | capacitance. Neutralising       |                          |
+   |     | fs).                              |          | capacitors, a cascode or a      |                          |
+   |     |                                   |          | preamplifier are the levers     |                          |
+   |     |                                   |          | (datasheet, Section 5.3).       |                          |
    +-----+-----------------------------------+----------+---------------------------------+--------------------------+
    | 6   | A change of decision leaves up to | moderate | None in the comparator. The     | Study deck               |
    |     | about 0.4 mV in the read-out      |          | column benches must carry it,   | comparator_mirror (run   |
