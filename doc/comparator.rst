@@ -161,7 +161,9 @@ DOUT 150 ps before CLK falls and again 100 ps before the next rising edge.
 On the rising ramp the threshold lies between the last strobe that gave 0
 and the one after it, and on the falling ramp between the last strobe that
 gave 1 and the one after it. offset_mv is the mean of the two, and
-hysteresis_mv their difference. The bench prints the figures of Table 4.
+hysteresis_mv their difference. This measurement lives in
+``bench/comparator_measure.inc``, which the study decks of Section 4.3
+include as well. The bench prints the figures of Table 4.
 
 .. table:: Table 4: Figures of the comparator bench
 
@@ -212,8 +214,8 @@ delays in both orders.
 
 Three more decks serve the studies of Section 5 and are judged by no row.
 ``bench/comparator_ideal.sp`` drives the inputs with ideal sources at the
-same common mode and ramp. ``bench/comparator_skew.sp`` is the offset bench
-with 5.2 fF more from INN to VDD. ``bench/comparator_mirror.sp`` feeds each
+same common mode and ramp. ``bench/comparator_skew.sp`` includes the offset
+bench and adds 5.2 fF from INN to VDD. ``bench/comparator_mirror.sp`` feeds each
 input from its own ``readout_mirror`` instead of a copy of the current, and
 prints input_jump_mv, the largest move of v(INP) - v(INN) from one strobe
 to the next. ``bench/mirror_cout.sp`` measures the output capacitance of

@@ -108,10 +108,10 @@ proc venda::diff_pair {args} {
         if {[dict get $item role] eq "D"} continue
         dict get $item index
     }]
-    set ends [list [lindex $active 0] [lindex $active end]]
+    set outermost [list [lindex $active 0] [lindex $active end]]
     set islands {}
     foreach item [dict get $plan islands] {
-        if {[dict get $item index] in $ends} {
+        if {[dict get $item index] in $outermost} {
             lappend islands $item
             continue
         }

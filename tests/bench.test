@@ -169,6 +169,11 @@ proc comparator::run {name deck standin params} {
     close $channel
     set body [string range $text [expr {[string first \n $text] + 1}] end]
 
+    # the wrapper runs elsewhere, so includes take the deck's folder
+    set deck_folder [file dirname $deck]
+    set body [regsub -all -line {^\.include\s+(\S+)\s*$} $body \
+        ".include \"[file join $deck_folder {\1}]\""]
+
     set lines [list "comparator bench on stand-ins, $name" \
         ".param vdd=1.2 err_mid_pct=0 err_full_pct=0 $params"]
     foreach file [list readout_standin nmos_standin rppd_standin] {
