@@ -235,12 +235,14 @@ proc venda::finger_row {plan x edge facing rails} {
             $edge $sign [expr {$cont_near - [rule m1_cont_endcap]}] [dict get $strap_end $net]
         via1_at [expr {$gate_left + $length / 2}] [expr {$edge + $sign * $offset}]
 
-        # labels for the layout check
-        if {[dict get $plan matched] && [dict get $item role] ne "D"} {
+        # labels for the layout check, dummies included
+        if {[dict get $plan matched]} {
             set mark_y [expr {$edge - $sign * $width / 2}]
             set mark_x [expr {$gate_left + $length / 2}]
             mark "group=[dict get $plan group]" $mark_x $mark_y
             mark "role=[dict get $item role]" $mark_x $mark_y
+        }
+        if {[dict get $plan matched] && [dict get $item role] ne "D"} {
             set y1 [expr {min($edge, $edge - $sign * $width)}]
             lappend matched_gates [list $gate_left $y1 $gate_right [expr {$y1 + $width}]]
         }

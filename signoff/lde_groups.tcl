@@ -1,0 +1,10 @@
+# ----------------------------------------------------------------------------
+# lde_groups.tcl    Matched groups and member counts of every cell
+# ----------------------------------------------------------------------------
+
+# A cell without matched groups still needs an entry, an empty list.
+set lde_groups [dict create \
+    readout_mirror   {readout 10 readout_cascode 20} \
+    mirror_1to4      {mirror 10} \
+    sense_comparator {pair 16 latch_p 4 latch_n 4} \
+]
