@@ -7,9 +7,9 @@ MAGIC   := magic -dnull -noconsole -rcfile $(MAGICRC)
 CELLS   := readout_mirror mirror_1to4 sense_comparator
 CONFIG  := signoff/cim_column.toml
 
-.PHONY: all cells test signoff antenna clean
+.PHONY: all cells test lde signoff antenna clean
 
-all: cells signoff
+all: cells lde signoff
 
 # ============================================================================
 # Layouts
@@ -35,6 +35,33 @@ test:
 
 signoff: cells
 	signoff run $(CONFIG)
+
+# The check exits 0 whenever it has measured a cell, so the target reads
+# the count from its last line, and a missing line fails as a crash does.
+lde: cells
+	@mkdir -p build/lde
+	@status=0; \
+	for cell in $(CELLS); do \
+		echo "lde $$cell"; \
+		rm -f build/lde/$$cell.txt; \
+		if ! tclsh tools/lde_check.tcl -work build/lde/$$cell.work build/mag/$$cell.mag \
+				>build/lde/$$cell.txt 2>&1; then \
+			cat build/lde/$$cell.txt; \
+			echo "lde: the check could not run on $$cell"; \
+			status=1; \
+			continue; \
+		fi; \
+		cat build/lde/$$cell.txt; \
+		count=$$(sed -n 's/^violations = \([0-9][0-9]*\)$$/\1/p' build/lde/$$cell.txt); \
+		if [ -z "$$count" ]; then \
+			echo "lde: no violation count for $$cell"; \
+			status=1; \
+		elif [ "$$count" -ne 0 ]; then \
+			echo "lde: $$cell has $$count violations"; \
+			status=1; \
+		fi; \
+	done; \
+	exit $$status
 
 # Each cell gets a fresh run folder, so a report left from an earlier run
 # cannot stand in for a run that failed. The kit's runner exits 1 on markers

@@ -156,9 +156,11 @@ Table 2 gives the check and the status of each case.
    |     | without the source resistance  | case2_input_pole.py        | bench gap  | both inputs through R_L    |
    |     | of the column                  |                            |            | (Section 4)                |
    +-----+--------------------------------+----------------------------+------------+----------------------------+
-   | 3   | Layout check passes a group    | Reading of the definition  | yes        | not built yet (layout      |
-   |     | that has lost all its labels   | of the check, no program   |            | check)                     |
-   |     |                                | run                        |            |                            |
+   | 3   | Layout check passes a group    | Reading of the definition  | yes        | built, the check compares  |
+   |     | that has lost all its labels   | of the check, no program   |            | every cell with a list of  |
+   |     |                                | run                        |            | its groups (Layout check   |
+   |     |                                |                            |            | of matched groups, Section |
+   |     |                                |                            |            | 4)                         |
    +-----+--------------------------------+----------------------------+------------+----------------------------+
    | 4   | Worst case taken within each   | Monte Carlo,               | yes        | not built yet (mac_margin  |
    |     | sample before the statistic    | case4_margin.py            |            | bench)                     |
@@ -286,7 +288,9 @@ check with a non-zero exit. The check reports a violation for every listed
 group that it does not find and for every group whose member count differs
 from the list. Its tcltest cases add a cell that has lost every label of a
 listed group, and groups one member short and one member over. The rule is
-carried by the layout check and its tests, which are not written yet.
+carried by the layout check, which reads the list from
+``signoff/lde_groups.tcl``, and by its tests list-lost, list-short and
+list-over (Layout check of matched groups, Section 4).
 
 
 2.4 Margin statistic

@@ -50,7 +50,9 @@ proc support::islands {layout type} {
             if {$layer ne "comment" || ![magfile::inside [list $x $y] $gate]} {
                 continue
             }
-            if {[string match role=* $text]} {
+            if {$text eq "role=D"} {
+                continue
+            } elseif {[string match role=* $text]} {
                 set role [string range $text 5 end]
             } elseif {[string match group=* $text]} {
                 set group [string range $text 6 end]

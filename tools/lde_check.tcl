@@ -116,8 +116,10 @@ proc lde::extract {path work} {
     }
     set cell [file rootname [file tail $path]]
     set flat ${cell}_lde_flat
-    file delete -force $work
     file mkdir $work
+    foreach name [list extract.tcl magic.log $flat.mag $flat.ext] {
+        file delete [file join $work $name]
+    }
     set channel [open [file join $work extract.tcl] w]
     puts $channel [list addpath [file dirname [file normalize $path]]]
     puts $channel [list load $cell -silent]
@@ -410,8 +412,11 @@ proc lde::check {path groups_path work} {
             }
             incr index
         }
+        if {$found eq "" && [string match *mos* [dict get $device type]]} {
+            error "extracted [dict get $device type] at [place [dict get $device point]] lies on no gate"
+        }
         if {$found eq ""} {
-            error "extracted device at [place [dict get $device point]] lies on no gate"
+            continue
         }
         dict set owner $found $device
     }
@@ -426,6 +431,10 @@ proc lde::check {path groups_path work} {
         }
         if {$value eq ""} {
             error "empty $key label at [place [list $x $y]]"
+        }
+        if {$key eq "role" && ![regexp {^[A-Z]$} $value]} {
+            lappend violations "role $value at [place [list $x $y]] is not one capital letter"
+            continue
         }
         if {[dict exists $points [list $x $y] $key]} {
             lappend violations "two $key labels at [place [list $x $y]]"

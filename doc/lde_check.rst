@@ -1,0 +1,304 @@
+================================
+Layout check of matched groups
+================================
+
+Magic extraction carries no stress or well-proximity data, so the matching
+of a group rests on its drawn geometry. ``tools/lde_check.tcl`` reads a
+generated layout, finds every matched group from the ``group=`` and
+``role=`` labels at its gates, and measures each island from the drawn
+rectangles. Magic flattens and extracts the cell in a work folder of the
+check's own, and every label is paired with an extracted transistor, so a
+matched device drawn without labels or a label left on bare diffusion is
+reported. ``make lde`` runs the check on every generated cell and fails
+when a cell reports a violation or the check cannot run. CI runs it on
+every landing.
+
+
+1 Measurements
+==============
+
+Each island of a matched row carries a group label and a role label at the
+centre of its gate. Role ``D`` marks a dummy, and every other capital letter
+marks a member of the group. The check measures every member as follows.
+
+* SA and SB are the distances from the gate edges to the diffusion edges
+  along the current, taken on the island's own rectangle. The island must
+  be one rectangle crossed by exactly one gate, or it is reported and not
+  measured.
+* The spacing before and after an island is the gap along the current to
+  the nearest diffusion of any kind (island, dummy or tie ring) that shares
+  part of the island's span across the current.
+* The dummies of a row are the islands labelled ``D`` in an unbroken run at
+  each end of the row. A row is the set of a group's islands that share one
+  span across the current.
+* For a PMOS member, the n-well distance on each side is how far the union
+  of n-well rectangles reaches beyond that gate edge over the gate's full
+  extent. A gate outside the well is reported.
+
+The limits are read only from the locked ``signoff/lde_limits.tcl`` and are
+listed in Table 1. A distance is compared in whole nanometres.
+
+.. table:: Table 1: Limits of the check
+
+   +--------------------------------------------------+-------------------------+-----------+
+   | Rule                                             | Key                     | Limit     |
+   +==================================================+=========================+===========+
+   | SA equals SB on every member                     | sa_sb_difference_max    | 0 nm      |
+   +--------------------------------------------------+-------------------------+-----------+
+   | SA and SB equal across a group                   | group_sa_sb_spread_max  | 0 nm      |
+   +--------------------------------------------------+-------------------------+-----------+
+   | Spacing on both sides equal across a group       | neighbour_space_spread  | 0 nm      |
+   +--------------------------------------------------+-------------------------+-----------+
+   | Dummy islands at each end of each row            | dummies_per_end_min     | 1         |
+   +--------------------------------------------------+-------------------------+-----------+
+   | PMOS gate to n-well edge, each of four sides     | pmos_well_edge_min      | 3.000 um  |
+   +--------------------------------------------------+-------------------------+-----------+
+
+Beside the geometry, the check compares the labels with the transistors
+that Magic extracts. A label pair on a gate without an extracted
+transistor, a label without its partner, a role that is not one capital
+letter, two label pairs on one transistor, and an extracted transistor
+without labels whose gate overlaps the bounding box of a group's labelled
+islands are each a violation. The groups found are compared with the list
+in ``signoff/lde_groups.tcl``, which gives every generated cell an entry
+with the member count of each group. A listed group that is missing, a
+group that is not listed and a member count that differs from the list are
+each a violation.
+
+
+2 Use
+=====
+
+The check is run from the project's root as
+``tclsh tools/lde_check.tcl ?-groups FILE? ?-work DIR? LAYOUT.mag``. The
+cell's name is the root name of the layout file. With ``-work`` the Magic
+run and its output stay in the folder given, and only the files that the
+check writes are replaced there. The output holds one line per member,
+then one ``violation:`` line per finding, and ends with
+``violations = N``. The columns of a member line are listed in Table 2.
+
+.. table:: Table 2: Columns of a member line
+
+   +-----------+----------------------------------------------------------------+
+   | Column    | Content                                                        |
+   +===========+================================================================+
+   | group     | group label                                                    |
+   +-----------+----------------------------------------------------------------+
+   | role      | role label                                                     |
+   +-----------+----------------------------------------------------------------+
+   | gate_um   | lower left corner of the gate                                  |
+   +-----------+----------------------------------------------------------------+
+   | w_um      | W of the extracted transistor                                  |
+   +-----------+----------------------------------------------------------------+
+   | l_um      | L of the extracted transistor                                  |
+   +-----------+----------------------------------------------------------------+
+   | sa_um     | SA, on the left of the gate or below it                        |
+   +-----------+----------------------------------------------------------------+
+   | sb_um     | SB, on the right of the gate or above it                       |
+   +-----------+----------------------------------------------------------------+
+   | dummy     | dummy islands at the two ends of the member's row              |
+   +-----------+----------------------------------------------------------------+
+   | space_a   | spacing before the island along the current                   |
+   +-----------+----------------------------------------------------------------+
+   | space_b   | spacing after the island along the current                     |
+   +-----------+----------------------------------------------------------------+
+   | well_l to | n-well distance on the left, right, bottom and top, or ``-``   |
+   | well_t    | for NMOS                                                       |
+   +-----------+----------------------------------------------------------------+
+
+The exit status is 0 whenever the check has measured the cell, whatever
+the count. It is 2, with a message on the error output, when the check
+cannot run: a missing, unreadable, garbled or empty layout, a layer that
+the check does not know, a group with fewer than two members, a cell
+without an entry in the group list, a missing limits file, or a Magic run
+that leaves no flat layout or extraction. ``make lde`` fails on a non-zero
+exit, on a missing count line and on a count above 0.
+
+
+3 Results
+=========
+
+Every generated cell passes with no violation in run L1, which is
+``make lde`` on the generators of the commit that adds this report. Table 3
+summarises the groups, with the least n-well distance of each side over
+the group's members.
+
+.. table:: Table 3: Matched groups of the generated cells (run L1)
+
+   +------------------+-----------------+---------+--------+--------+-------+-------+---------+---------------------------------+
+   | Cell             | Group           | Members | W (um) | L (um) | SA =  | Dummy | Spacing | Least n-well distance (um),     |
+   |                  |                 |         |        |        | SB    | ends  | (um)    | left / right / bottom / top     |
+   |                  |                 |         |        |        | (um)  |       |         |                                 |
+   +==================+=================+=========+========+========+=======+=======+=========+=================================+
+   | readout_mirror   | readout         | 10      | 4.000  | 4.000  | 0.400 | 2 / 2 | 0.420   | 15.330 / 15.330 / 22.490 /      |
+   |                  |                 |         |        |        |       |       |         | 3.000                           |
+   +------------------+-----------------+---------+--------+--------+-------+-------+---------+---------------------------------+
+   | readout_mirror   | readout_cascode | 20      | 12.000 | 0.600  | 0.400 | 2 / 2 | 0.420   | 23.230 / 23.230 / 3.000 /       |
+   |                  |                 |         |        |        |       |       |         | 14.490                          |
+   +------------------+-----------------+---------+--------+--------+-------+-------+---------+---------------------------------+
+   | mirror_1to4      | mirror          | 10      | 4.000  | 2.000  | 0.400 | 2 / 2 | 0.420   | 7.940 / 7.940 / 3.620 / 3.000   |
+   +------------------+-----------------+---------+--------+--------+-------+-------+---------+---------------------------------+
+   | sense_comparator | pair            | 16      | 16.000 | 0.550  | 0.400 | 2 / 2 | 0.420   | 5.040 / 5.040 / 6.420 / 3.000   |
+   +------------------+-----------------+---------+--------+--------+-------+-------+---------+---------------------------------+
+   | sense_comparator | latch_p         | 4       | 8.000  | 0.550  | 0.400 | 2 / 2 | 0.420   | 5.040 / 5.040 / 5.170 / 3.000   |
+   +------------------+-----------------+---------+--------+--------+-------+-------+---------+---------------------------------+
+   | sense_comparator | latch_n         | 4       | 8.000  | 0.550  | 0.400 | 2 / 2 | 0.420   | NMOS, not measured              |
+   +------------------+-----------------+---------+--------+--------+-------+-------+---------+---------------------------------+
+
+Every PMOS group meets the well limit exactly on one side, the side where
+the generator places the well edge at 3.000 um from the nearest matched
+gate. The row ``latch_p`` holds a dummy between its two halves
+(``DDABDBADD``), so its members see the same 0.420 um spacing on both
+sides.
+
+The check's output of run L1 for each cell follows, copied from
+``build/lde/CELL.txt`` without change.
+
+::
+
+   cell readout_mirror
+   group            role gate_um               w_um    l_um   sa_um   sb_um dummy space_a space_b  well_l  well_r  well_b  well_t
+   readout          A    (10.840, 0.000)      4.000   4.000   0.400   0.400   2/2   0.420   0.420  15.330  62.310  22.490   3.000
+   readout          A    (16.060, 0.000)      4.000   4.000   0.400   0.400   2/2   0.420   0.420  20.550  57.090  22.490   3.000
+   readout          B    (21.280, 0.000)      4.000   4.000   0.400   0.400   2/2   0.420   0.420  25.770  51.870  22.490   3.000
+   readout          A    (26.500, 0.000)      4.000   4.000   0.400   0.400   2/2   0.420   0.420  30.990  46.650  22.490   3.000
+   readout          A    (31.720, 0.000)      4.000   4.000   0.400   0.400   2/2   0.420   0.420  36.210  41.430  22.490   3.000
+   readout          A    (36.940, 0.000)      4.000   4.000   0.400   0.400   2/2   0.420   0.420  41.430  36.210  22.490   3.000
+   readout          A    (42.160, 0.000)      4.000   4.000   0.400   0.400   2/2   0.420   0.420  46.650  30.990  22.490   3.000
+   readout          B    (47.380, 0.000)      4.000   4.000   0.400   0.400   2/2   0.420   0.420  51.870  25.770  22.490   3.000
+   readout          A    (52.600, 0.000)      4.000   4.000   0.400   0.400   2/2   0.420   0.420  57.090  20.550  22.490   3.000
+   readout          A    (57.820, 0.000)      4.000   4.000   0.400   0.400   2/2   0.420   0.420  62.310  15.330  22.490   3.000
+   readout_cascode  A    (18.740, -19.490)   12.000   0.600   0.400   0.400   2/2   0.420   0.420  23.230  57.810   3.000  14.490
+   readout_cascode  A    (20.560, -19.490)   12.000   0.600   0.400   0.400   2/2   0.420   0.420  25.050  55.990   3.000  14.490
+   readout_cascode  B    (22.380, -19.490)   12.000   0.600   0.400   0.400   2/2   0.420   0.420  26.870  54.170   3.000  14.490
+   readout_cascode  A    (24.200, -19.490)   12.000   0.600   0.400   0.400   2/2   0.420   0.420  28.690  52.350   3.000  14.490
+   readout_cascode  A    (26.020, -19.490)   12.000   0.600   0.400   0.400   2/2   0.420   0.420  30.510  50.530   3.000  14.490
+   readout_cascode  A    (27.840, -19.490)   12.000   0.600   0.400   0.400   2/2   0.420   0.420  32.330  48.710   3.000  14.490
+   readout_cascode  A    (29.660, -19.490)   12.000   0.600   0.400   0.400   2/2   0.420   0.420  34.150  46.890   3.000  14.490
+   readout_cascode  B    (31.480, -19.490)   12.000   0.600   0.400   0.400   2/2   0.420   0.420  35.970  45.070   3.000  14.490
+   readout_cascode  A    (33.300, -19.490)   12.000   0.600   0.400   0.400   2/2   0.420   0.420  37.790  43.250   3.000  14.490
+   readout_cascode  A    (35.120, -19.490)   12.000   0.600   0.400   0.400   2/2   0.420   0.420  39.610  41.430   3.000  14.490
+   readout_cascode  A    (36.940, -19.490)   12.000   0.600   0.400   0.400   2/2   0.420   0.420  41.430  39.610   3.000  14.490
+   readout_cascode  A    (38.760, -19.490)   12.000   0.600   0.400   0.400   2/2   0.420   0.420  43.250  37.790   3.000  14.490
+   readout_cascode  B    (40.580, -19.490)   12.000   0.600   0.400   0.400   2/2   0.420   0.420  45.070  35.970   3.000  14.490
+   readout_cascode  A    (42.400, -19.490)   12.000   0.600   0.400   0.400   2/2   0.420   0.420  46.890  34.150   3.000  14.490
+   readout_cascode  A    (44.220, -19.490)   12.000   0.600   0.400   0.400   2/2   0.420   0.420  48.710  32.330   3.000  14.490
+   readout_cascode  A    (46.040, -19.490)   12.000   0.600   0.400   0.400   2/2   0.420   0.420  50.530  30.510   3.000  14.490
+   readout_cascode  A    (47.860, -19.490)   12.000   0.600   0.400   0.400   2/2   0.420   0.420  52.350  28.690   3.000  14.490
+   readout_cascode  B    (49.680, -19.490)   12.000   0.600   0.400   0.400   2/2   0.420   0.420  54.170  26.870   3.000  14.490
+   readout_cascode  A    (51.500, -19.490)   12.000   0.600   0.400   0.400   2/2   0.420   0.420  55.990  25.050   3.000  14.490
+   readout_cascode  A    (53.320, -19.490)   12.000   0.600   0.400   0.400   2/2   0.420   0.420  57.810  23.230   3.000  14.490
+   violations = 0
+
+::
+
+   cell mirror_1to4
+   group            role gate_um               w_um    l_um   sa_um   sb_um dummy space_a space_b  well_l  well_r  well_b  well_t
+   mirror           B    (6.840, 0.000)       4.000   2.000   0.400   0.400   2/2   0.420   0.420   7.940  36.920   3.620   3.000
+   mirror           B    (10.060, 0.000)      4.000   2.000   0.400   0.400   2/2   0.420   0.420  11.160  33.700   3.620   3.000
+   mirror           A    (13.280, 0.000)      4.000   2.000   0.400   0.400   2/2   0.420   0.420  14.380  30.480   3.620   3.000
+   mirror           B    (16.500, 0.000)      4.000   2.000   0.400   0.400   2/2   0.420   0.420  17.600  27.260   3.620   3.000
+   mirror           B    (19.720, 0.000)      4.000   2.000   0.400   0.400   2/2   0.420   0.420  20.820  24.040   3.620   3.000
+   mirror           B    (22.940, 0.000)      4.000   2.000   0.400   0.400   2/2   0.420   0.420  24.040  20.820   3.620   3.000
+   mirror           B    (26.160, 0.000)      4.000   2.000   0.400   0.400   2/2   0.420   0.420  27.260  17.600   3.620   3.000
+   mirror           A    (29.380, 0.000)      4.000   2.000   0.400   0.400   2/2   0.420   0.420  30.480  14.380   3.620   3.000
+   mirror           B    (32.600, 0.000)      4.000   2.000   0.400   0.400   2/2   0.420   0.420  33.700  11.160   3.620   3.000
+   mirror           B    (35.820, 0.000)      4.000   2.000   0.400   0.400   2/2   0.420   0.420  36.920   7.940   3.620   3.000
+   violations = 0
+
+::
+
+   cell sense_comparator
+   group            role gate_um               w_um    l_um   sa_um   sb_um dummy space_a space_b  well_l  well_r  well_b  well_t
+   latch_n          A    (-10.660, -70.380)   8.000   0.550   0.400   0.400   2/2   0.420   0.420       -       -       -       -
+   latch_n          B    (-8.890, -70.380)    8.000   0.550   0.400   0.400   2/2   0.420   0.420       -       -       -       -
+   latch_n          B    (-7.120, -70.380)    8.000   0.550   0.400   0.400   2/2   0.420   0.420       -       -       -       -
+   latch_n          A    (-5.350, -70.380)    8.000   0.550   0.400   0.400   2/2   0.420   0.420       -       -       -       -
+   latch_p          A    (-12.670, -37.420)   8.000   0.550   0.400   0.400   2/2   0.420   0.420   5.040  12.120   5.170   3.000
+   latch_p          B    (-10.900, -37.420)   8.000   0.550   0.400   0.400   2/2   0.420   0.420   6.810  10.350   5.170   3.000
+   latch_p          B    (-7.360, -37.420)    8.000   0.550   0.400   0.400   2/2   0.420   0.420  10.350   6.810   5.170   3.000
+   latch_p          A    (-5.590, -37.420)    8.000   0.550   0.400   0.400   2/2   0.420   0.420  12.120   5.040   5.170   3.000
+   pair             A    (-32.140, -19.000)  16.000   0.550   0.400   0.400   2/2   0.420   0.420   5.040  31.590   6.420   3.000
+   pair             B    (-30.370, -19.000)  16.000   0.550   0.400   0.400   2/2   0.420   0.420   6.810  29.820   6.420   3.000
+   pair             B    (-28.600, -19.000)  16.000   0.550   0.400   0.400   2/2   0.420   0.420   8.580  28.050   6.420   3.000
+   pair             A    (-26.830, -19.000)  16.000   0.550   0.400   0.400   2/2   0.420   0.420  10.350  26.280   6.420   3.000
+   pair             A    (-25.060, -19.000)  16.000   0.550   0.400   0.400   2/2   0.420   0.420  12.120  24.510   6.420   3.000
+   pair             B    (-23.290, -19.000)  16.000   0.550   0.400   0.400   2/2   0.420   0.420  13.890  22.740   6.420   3.000
+   pair             B    (-21.520, -19.000)  16.000   0.550   0.400   0.400   2/2   0.420   0.420  15.660  20.970   6.420   3.000
+   pair             A    (-19.750, -19.000)  16.000   0.550   0.400   0.400   2/2   0.420   0.420  17.430  19.200   6.420   3.000
+   pair             A    (-17.980, -19.000)  16.000   0.550   0.400   0.400   2/2   0.420   0.420  19.200  17.430   6.420   3.000
+   pair             B    (-16.210, -19.000)  16.000   0.550   0.400   0.400   2/2   0.420   0.420  20.970  15.660   6.420   3.000
+   pair             B    (-14.440, -19.000)  16.000   0.550   0.400   0.400   2/2   0.420   0.420  22.740  13.890   6.420   3.000
+   pair             A    (-12.670, -19.000)  16.000   0.550   0.400   0.400   2/2   0.420   0.420  24.510  12.120   6.420   3.000
+   pair             A    (-10.900, -19.000)  16.000   0.550   0.400   0.400   2/2   0.420   0.420  26.280  10.350   6.420   3.000
+   pair             B    (-9.130, -19.000)   16.000   0.550   0.400   0.400   2/2   0.420   0.420  28.050   8.580   6.420   3.000
+   pair             B    (-7.360, -19.000)   16.000   0.550   0.400   0.400   2/2   0.420   0.420  29.820   6.810   6.420   3.000
+   pair             A    (-5.590, -19.000)   16.000   0.550   0.400   0.400   2/2   0.420   0.420  31.590   5.040   6.420   3.000
+   violations = 0
+
+
+4 Tests and fault
+=================
+
+``tests/lde.test`` runs the check on hand-written case layouts in
+``tests/cases/lde_*.mag``, described one by one in
+``tests/cases/lde_groups.tcl``. The cases lie one 5 nm grid step past each
+limit (SA against SB in both orders, SA and SB across a group in both
+orders, spacing in both orders, an n-well edge of 2.995 um on each side
+against the clean case at 3.000 um, and no dummy at either end against one
+at each), and cover a transistor without labels, a label without a
+transistor, a label without its partner, a lower-case role, a group that
+has lost every label, groups one member short and one over the list, an
+NMOS row with its current along y, and a work folder that holds other
+files. A missing, garbled or empty layout, an unknown layer, a group of one
+member, a list entry of one member, a cell without an entry, a missing list
+and a missing limits file must each stop the check with exit 2. Every case
+passes in ``make test``.
+
+The test mirror-sa compares the reported SA of the generated
+``mirror_1to4`` with a hand calculation from the drawn pitch. The gates lie
+3.220 um apart, L is 2.000 um and the island spacing 0.420 um, so
+SA = (3.220 - 2.000 - 0.420) / 2 = 0.400 um, which equals the reported SA
+and SB of every member.
+
+The planted fault ``mirror_1to4_no_dummies`` is a patch that redraws
+``mirror_1to4`` as 1:4 (islands ``BBABB``) with no dummy island, opening
+the generator checks that refuse such a row. ``signoff run
+signoff/cim_column.toml --only faults`` reported it caught: ``make lde``
+exited with 2 and printed ``0 dummy islands``. The check's output for the
+patched cell was as follows.
+
+::
+
+   mirror           B    (0.400, 0.000)       4.000   2.000   0.400   0.400   0/0   2.000   0.420   3.000  15.880   3.620   3.000
+   mirror           B    (3.620, 0.000)       4.000   2.000   0.400   0.400   0/0   0.420   0.420   6.220  12.660   3.620   3.000
+   mirror           A    (6.840, 0.000)       4.000   2.000   0.400   0.400   0/0   0.420   0.420   9.440   9.440   3.620   3.000
+   mirror           B    (10.060, 0.000)      4.000   2.000   0.400   0.400   0/0   0.420   0.420  12.660   6.220   3.620   3.000
+   mirror           B    (13.280, 0.000)      4.000   2.000   0.400   0.400   0/0   0.420   2.000  15.880   3.000   3.620   3.000
+   violation: group mirror has 5 members, the list gives 10
+   violation: group mirror, row at y 0.000 um: 0 dummy islands at the left end, at least 1
+   violation: group mirror, row at y 0.000 um: 0 dummy islands at the right end, at least 1
+   violation: group mirror: diffusion spacing beside its islands ranges from 0.420 to 2.000 um
+   violations = 4
+
+
+5 What the check does not cover
+===============================
+
+The check measures drawn geometry only, and some cases lie outside it.
+
+* The area in which an unlabelled transistor is reported is the bounding
+  box of the group's labelled islands. A dummy at a row end that has lost
+  its labels lies outside it, so it is reported as a missing dummy, not as
+  an unlabelled transistor.
+* Dummies are recognised by their labels. Their gates and diffusions are
+  tied off in the schematic, and LVS, not this check, compares them.
+* Spacing is measured along the current only. The distance across the
+  width to the next row or rail is not a limit and is not printed.
+* NMOS gates are not measured against a neighbouring n-well.
+* Magic extracts a gate with diffusion on one side only as a transistor of
+  L 0. Such a member is measured with an SA or SB of 0 and reported, but no
+  case of the tests draws it.
+* Every generated cell so far is flat. The check flattens a hierarchical
+  cell with Magic before it reads it, but no hierarchical case has been
+  run.

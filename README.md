@@ -47,8 +47,11 @@ after the kit's magicrc. The procedures are listed below.
 | route_channel | Metal2 runs from rail bundles to their nets' tracks with a Via2 on each, and the Metal3 tracks, with equal runs and spans for the nets of a matched group |
 | channel_shield | a Metal3 strip of one net beside a matched group of tracks, tied by a Via2 to each of that net's rails beneath it |
 
-Every matched island carries a `group=` and a `role=` label on the comment
-layer at its gate, which reach neither GDS nor the extracted netlist.
+Every island of a matched row, dummies included, carries a `group=` and a
+`role=` label on the comment layer at its gate, which reach neither GDS nor
+the extracted netlist. Dummies take the role `D`. The layout check reads
+these labels and the list of expected groups in `signoff/lde_groups.tcl`,
+which gives every generated cell an entry.
 
 With `-uniform 1` every strap of a `finger_array` row runs past the farthest
 rail, so all straps have one length and cross the same rails, and
@@ -62,8 +65,9 @@ The commands below serve the project.
 
 | Command | Action |
 |---|---|
-| `make` | generates every layout into `build/` and runs `signoff run signoff/cim_column.toml` |
+| `make` | generates every layout into `build/`, runs the layout check of matched groups and runs `signoff run signoff/cim_column.toml` |
 | `make test` | runs the project's own tests and ends with a line `N passed, N failed` |
+| `make lde` | runs `tools/lde_check.tcl` on every generated layout and fails when a cell reports a violation or the check cannot run |
 | `make antenna` | runs the kit's antenna deck on every layout, one run folder per cell in `build/antenna/`, and fails on any marker or unreadable report |
 
 The tools needed are Magic, KLayout, ngspice, Tcl with tcltest, and
@@ -84,6 +88,6 @@ The repository is laid out as follows.
 | `netlist/` | schematics for LVS and benches, written apart from the generators |
 | `bench/` | ngspice decks of the specification's benches |
 | `signoff/` | sign-off configuration, locked limits, pending list |
-| `tools/` | layout reader, antenna marker count, coupling balance of mirror net pairs |
+| `tools/` | layout reader, layout check of matched groups, antenna marker count, coupling balance of mirror net pairs |
 | `tests/` | tcltest files, own cases in `tests/cases/`, fault patches in `tests/faults/` |
 | `doc/` | reports and the design review table |
