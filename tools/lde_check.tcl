@@ -35,24 +35,29 @@ source [file join [file dirname [file normalize [info script]]] magfile.tcl]
 # Inputs
 # ============================================================================
 
-# Limits in nm and islands, read in a child interpreter so the file
+# One variable of a Tcl file, read in a child interpreter so the file
 # cannot reach the check's own variables.
-proc lde::read_limits {} {
-    variable root
-    variable limit_keys
-    set path [file join $root signoff lde_limits.tcl]
+proc lde::file_variable {path name what} {
     if {![file readable $path]} {
-        error "no limits file at $path"
+        error "no $what at $path"
     }
     set child [interp create]
     try {
         $child eval [list source $path]
-        set table [$child eval {set lde_limits}]
+        return [$child eval [list set $name]]
     } on error message {
-        error "limits file $path: $message"
+        error "$what $path: $message"
     } finally {
         interp delete $child
     }
+}
+
+# Limits in nm and islands.
+proc lde::read_limits {} {
+    variable root
+    variable limit_keys
+    set path [file join $root signoff lde_limits.tcl]
+    set table [file_variable $path lde_limits "limits file"]
     set limits [dict create]
     foreach key $limit_keys {
         if {![dict exists $table $key] || ![string is double -strict [dict get $table $key]]} {
@@ -66,18 +71,7 @@ proc lde::read_limits {} {
 
 # Expected groups of one cell, as group -> member count.
 proc lde::read_groups {path cell} {
-    if {![file readable $path]} {
-        error "no group list at $path"
-    }
-    set child [interp create]
-    try {
-        $child eval [list source $path]
-        set table [$child eval {set lde_groups}]
-    } on error message {
-        error "group list $path: $message"
-    } finally {
-        interp delete $child
-    }
+    set table [file_variable $path lde_groups "group list"]
     if {![dict exists $table $cell]} {
         error "group list $path has no entry for cell $cell"
     }
@@ -379,7 +373,7 @@ proc lde::place {point} {
     return "([microns $x], [microns $y])"
 }
 
-# Returns the report lines and the violation count of one layout.
+# Report lines of one layout, the count of violations last.
 proc lde::check {path groups_path work} {
     variable gate_layers
     variable pmos_layers
