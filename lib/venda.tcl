@@ -6,7 +6,7 @@ namespace eval venda {
     variable home [file dirname [file normalize [info script]]]
 }
 
-foreach part {rules draw guard_ring finger_array current_mirror diff_pair route} {
+foreach part {rules draw guard_ring finger_array current_mirror diff_pair route bitcell array} {
     source [file join $venda::home $part.tcl]
 }
 

@@ -7,4 +7,6 @@ set lde_groups [dict create \
     readout_mirror   {readout 10 readout_cascode 20} \
     mirror_1to4      {mirror 10} \
     sense_comparator {pair 16 latch_p 4 latch_n 4} \
+    cim_array        {compute 40 reference 44} \
+    cim_array_trim   {compute 16 reference 20} \
 ]
