@@ -29,6 +29,19 @@ proc venda::drv {name} {
     return [dict get $driver $name]
 }
 
+# Heights of the NMOS and PMOS rows, their middles and the rails, set in
+# the caller's scope.
+proc venda::row_levels {} {
+    uplevel 1 {
+        lassign [drv n_row] n_low n_high
+        lassign [drv p_row] p_low p_high
+        set n_mid [expr {($n_low + $n_high) / 2}]
+        set p_mid [expr {($p_low + $p_high) / 2}]
+        lassign [drv vss_rail] vss_low vss_high
+        lassign [drv vdd_rail] vdd_low vdd_high
+    }
+}
+
 # ============================================================================
 # Row driver
 # ============================================================================
@@ -45,41 +58,25 @@ proc venda::buffer {u0} {
     set k2 [expr {$u0 + 2 * $pitch}]
     set g2 [expr {$u0 + $pitch / 2}]
     set g1 [expr {$u0 + 3 * $pitch / 2}]
-    lassign [drv n_row] n_low n_high
-    lassign [drv p_row] p_low p_high
-    set n_mid [expr {($n_low + $n_high) / 2}]
-    set p_mid [expr {($p_low + $p_high) / 2}]
-    lassign [drv vss_rail] vss_low vss_high
-    lassign [drv vdd_rail] vdd_low vdd_high
+    row_levels
+    set link_y [drv link_y]
 
-    cell_box ndiff [expr {$k0 - 150}] $n_low [expr {$k2 + 150}] $n_high
-    cell_box pdiff [expr {$k0 - 150}] $p_low [expr {$k2 + 150}] $p_high
-    foreach u [list $k0 $k1 $k2] {
-        cell_contact ndiffc $u $n_mid
-        cell_contact pdiffc $u $p_mid
-    }
-
-    # gates
-    set input_y [drv input_y]
-    set link_y  [drv link_y]
-    cell_box poly [expr {$g1 - 65}] [expr {$input_y - 150}] [expr {$g1 + 65}] [expr {$p_high + 180}]
-    cell_box poly [expr {$g2 - 65}] [expr {$n_low - 180}] [expr {$g2 + 65}] [expr {$p_high + 180}]
-    input_contact $g1
-    cell_box poly [expr {$g2 - 150}] [expr {$link_y - 150}] [expr {$g2 + 150}] [expr {$link_y + 150}]
-    cell_contact polycont $g2 $link_y
+    gate_rows [list $k0 $k1 $k2] {Y VSS AN} {Y VDD AN}
+    gate_poly $g1 input
+    gate_poly $g2 link
 
     # straps: output, inner node with its crossover, supplies to the rails
-    cell_box metal1 [expr {$k0 - 130}] [expr {$n_mid - 130}] [expr {$k0 + 130}] [expr {$p_mid + 130}]
-    cell_box metal1 [expr {$k2 - 130}] [expr {$n_mid - 130}] [expr {$k2 + 130}] [expr {$p_mid + 130}]
+    strap $k0 [expr {$n_mid - 130}] [expr {$p_mid + 130}]
+    strap $k2 [expr {$n_mid - 130}] [expr {$p_mid + 130}]
     cell_box metal1 [expr {$g2 - 130}] [expr {$link_y - 130}] [expr {$k2 + 130}] [expr {$link_y + 130}]
-    cell_box metal1 [expr {$k1 - 130}] $vss_low [expr {$k1 + 130}] [expr {$n_mid + 130}]
-    cell_box metal1 [expr {$k1 - 130}] [expr {$p_mid - 130}] [expr {$k1 + 130}] $vdd_high
+    strap $k1 $vss_low [expr {$n_mid + 130}]
+    strap $k1 [expr {$p_mid - 130}] $vdd_high
 
     # n-well tie under the VDD rail
     cell_box nsubdiff [expr {$k1 - 250}] [expr {$vdd_low + 10}] [expr {$k1 + 250}] [expr {$vdd_high + 10}]
     cell_contact nsubdiffcont $k1 [expr {($vdd_low + $vdd_high) / 2 + 10}]
 
-    return [dict create input [list $g1 $input_y] output $k0]
+    return [dict create input [list $g1 [drv input_y]] output $k0]
 }
 
 # Rails, ties and n-well of one driver row. The supply lines of the region
@@ -419,12 +416,7 @@ proc venda::nand_inverter {u0 direction} {
     foreach name {k0 g_inv k1 g_b k2 g_a k3} step {0 1 2 3 4 5 6} {
         set $name [expr {$u0 + $direction * $step * $pitch / 2}]
     }
-    lassign [drv n_row] n_low n_high
-    lassign [drv p_row] p_low p_high
-    set n_mid [expr {($n_low + $n_high) / 2}]
-    set p_mid [expr {($p_low + $p_high) / 2}]
-    lassign [drv vss_rail] vss_low vss_high
-    lassign [drv vdd_rail] vdd_low vdd_high
+    row_levels
     set link_y [drv link_y]
 
     # the series node between A and B takes no contact
@@ -455,12 +447,7 @@ proc venda::inverter {u0} {
     set k1 $u0
     set g  [expr {$u0 + $pitch / 2}]
     set k0 [expr {$u0 + $pitch}]
-    lassign [drv n_row] n_low n_high
-    lassign [drv p_row] p_low p_high
-    set n_mid [expr {($n_low + $n_high) / 2}]
-    set p_mid [expr {($p_low + $p_high) / 2}]
-    lassign [drv vss_rail] vss_low vss_high
-    lassign [drv vdd_rail] vdd_low vdd_high
+    row_levels
 
     gate_rows [list $k1 $k0] {VSS Y} {VDD Y}
     gate_poly $g input

@@ -18,6 +18,8 @@ The cells signed off so far are listed below.
 | readout_mirror | 4:1 cascoded PMOS read-out mirror of the column, ports RBL, OUT, VDD | mirror row 8:2 of W 4 um, L 4 um islands, cascode row 16:4 of W 12 um, L 0.6 um islands, two dummies at each end of each row |
 | mirror_1to4 | 1:4 PMOS library mirror, ports IN, OUT, VDD | 2:8 of W 4 um, L 2 um islands, two dummies at each end |
 | sense_comparator | PMOS-input StrongARM comparator with a NOR hold latch, ports INP, INN, CLK, DOUT, VDD, VSS | input pair of 8 + 8 W 16 um, L 0.55 um islands (ABBA four times), latch pairs of 2 + 2 W 8 um islands, switch rows, two dummies at each end of each matched row |
+| cim_array | compute and reference columns of 16 data rows, 4 pedestal rows, the half cell and edge rows, with row drivers and the write driver | 8T bit cells and replicas whose read ports are upright W 0.4 um, L 4 um islands, one stack per device and column, closed by the edge rows |
+| cim_array_trim | the same array with 4 data rows, for the write-and-read test | as cim_array |
 
 Every cascode gate of the read-out mirror sits on RBL. The wide, short
 cascodes run in weak inversion, so they hold the drains of the diode and
@@ -28,6 +30,10 @@ the design choice are given in `doc/readout_gain.rst`.
 The comparator evaluates while CLK is high and holds DOUT through the reset
 phase, with DOUT = 1 when INP is above INN. Its offset, delay and the
 studies behind its sizing are given in `doc/comparator.rst`.
+
+The array's rows, drivers, read currents and write check are given in
+`doc/array.rst`. Its schematics are written by `tools/array_netlist.tcl`
+from the hand-written cells in `netlist/cim_leaf.spice`.
 
 ## 2 Library
 
@@ -46,6 +52,8 @@ after the kit's magicrc. The procedures are listed below.
 | channel_tracks | no geometry, but returns the x spans in nm of vertical Metal3 tracks set side by side, one per net |
 | route_channel | Metal2 runs from rail bundles to their nets' tracks with a Via2 on each, and the Metal3 tracks, with equal runs and spans for the nets of a matched group |
 | channel_shield | a Metal3 strip of one net beside a matched group of tracks, tied by a Via2 to each of that net's rails beneath it |
+| bitcell_row | one row of the array: a bit cell, a replica, or one of the two rows of the half cell, mirrored for the reference column |
+| cim_array | the two-column array with its row drivers, write driver and supply buses, with the data row and pedestal counts as options |
 
 Every island of a matched row, dummies included, carries a `group=` and a
 `role=` label on the comment layer at its gate, which reach neither GDS nor
@@ -85,9 +93,9 @@ The repository is laid out as follows.
 |---|---|
 | `lib/` | generator library |
 | `cells/` | generator scripts of the signed-off cells |
-| `netlist/` | schematics for LVS and benches, written apart from the generators |
+| `netlist/` | schematics for LVS and benches, written apart from the layout generators (the array netlists by `tools/array_netlist.tcl`) |
 | `bench/` | ngspice decks of the specification's benches |
 | `signoff/` | sign-off configuration, locked limits, pending list |
-| `tools/` | layout reader, layout check of matched groups, antenna marker count, coupling balance of mirror net pairs |
+| `tools/` | layout reader, layout check of matched groups, array netlist writer, antenna marker count, coupling balance of mirror net pairs |
 | `tests/` | tcltest files, own cases in `tests/cases/`, fault patches in `tests/faults/` |
 | `doc/` | reports and the design review table |
