@@ -228,8 +228,9 @@ compute column, and one at each end of the reference column.
 Magic extracts ``cim_array`` in 0.4 s, and ``signoff run
 --only pex`` extracts all five cells of the library in 1.5 s. A DC run of
 both arrays (run A1) takes about 3.4 s per corner. The ramp of Table 5 is a
-170 ns transient of the extracted 16-row array and takes about 80 s of one
-thread at tt. The write check of Table 6 takes about 21 s per corner.
+170 ns transient of the extracted 16-row array and takes 44 s of one thread
+at tt and 50 s at ss_hot. The write check of Table 6 takes about 21 s per
+corner.
 
 The schematics ``netlist/cim_array.spice`` and
 ``netlist/cim_array_trim.spice`` are written by ``tools/array_netlist.tcl``
