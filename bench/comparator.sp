@@ -10,8 +10,8 @@
 .param nramp   = 40
 .param span    = 12m
 .param centre  = 0
-.param rl_w    = 2.4u
-.param rl_l    = 172u
+.param rl_w    = 1u
+.param rl_l    = 51u
 .param c_mirror = 80f
 
 .options num_threads=1 reltol=1e-4
@@ -29,8 +29,8 @@ XDATA   MID WL  VSS VSS sg13_lv_nmos w=0.4u l=4u ng=1
 * own R_L and the mirror's output capacitance, with the ramp at the foot of
 * the resistor. The copies keep the decisions out of the mirror, whose own
 * memory the column benches measure.
-.subckt full_scale OUT VDD VSS
-xmirror RBL OUT VDD readout_mirror
+.subckt full_scale OUT VB VDD VSS
+xmirror RBL OUT VB VDD readout_mirror
 Ecopy PORT VSS RBL VSS 1
 Vunit PORT BL 0
 XPORT BL VDD VSS read_port
@@ -39,6 +39,7 @@ Gfull RBL VSS CUR='20 * i(Vunit)'
 
 * supply, clock and equaliser
 Vdd VDD 0 {vsupply}
+xbias VDD VB 0 cascode_bias
 Vclk CLK 0 PULSE(0 {vsupply} {tsettle} 50p 50p {tstep-tsettle-100p} {tstep})
 
 * As in the column, the inputs are shorted for the first 3 ns of each step,
@@ -48,7 +49,7 @@ Veq EQ 0 PULSE(0 1 1p 50p 50p 3n {tstep})
 Beq INP INN I = v(INP, INN) * v(EQ) / 500
 
 * reference side and inputs, INP on the compute side, INN on the reference
-xside OUT VDD 0 full_scale
+xside OUT VB VDD 0 full_scale
 Vref OUT LOAD 0
 XRL LOAD 0 0 rppd w={rl_w} l={rl_l}
 Finp VDD INP Vref 1

@@ -6,8 +6,8 @@
 .param tstep     = 40n
 .param tsettle   = 5n
 .param overdrive = 1.5m
-.param rl_w      = 2.4u
-.param rl_l      = 172u
+.param rl_w      = 1u
+.param rl_l      = 51u
 
 .options num_threads=1 reltol=1e-4
 
@@ -19,8 +19,8 @@ XDATA   MID WL  VSS VSS sg13_lv_nmos w=0.4u l=4u ng=1
 * The common mode is the full-scale output of one read-out side at the
 * corner, 20 units through the mirror into R_L, copied to both inputs by
 * ideal sources, so the figure is the comparator's own delay.
-.subckt full_scale OUT VDD VSS
-xmirror RBL OUT VDD readout_mirror
+.subckt full_scale OUT VB VDD VSS
+xmirror RBL OUT VB VDD readout_mirror
 Ecopy PORT VSS RBL VSS 1
 Vunit PORT BL 0
 XPORT BL VDD VSS read_port
@@ -30,8 +30,9 @@ XRL OUT VSS VSS rppd w={rl_w} l={rl_l}
 
 * supply, clock, common mode
 Vdd VDD 0 {vsupply}
+xbias VDD VB 0 cascode_bias
 Vclk CLK 0 PULSE(0 {vsupply} {tsettle} 50p 50p {tstep/2} {tstep})
-xside CM VDD 0 full_scale
+xside CM VB VDD 0 full_scale
 
 * overdrive -, +, - on the three strobes, changed in reset
 Vsign SIGN 0 PWL(0 -1 {tstep-1n} -1 {tstep-0.9n} 1 {2*tstep-1n} 1 {2*tstep-0.9n} -1)

@@ -10,8 +10,8 @@
 .param nramp   = 40
 .param span    = 12m
 .param centre  = 0
-.param rl_w    = 2.4u
-.param rl_l    = 172u
+.param rl_w    = 1u
+.param rl_l    = 51u
 
 .options num_threads=1 reltol=1e-4
 
@@ -23,8 +23,8 @@ XDATA   MID WL  VSS VSS sg13_lv_nmos w=0.4u l=4u ng=1
 * The common mode is the full-scale output of one read-out side at the
 * corner, copied to both inputs by ideal sources with the ramp between
 * them, so the inputs take no kickback.
-.subckt full_scale OUT VDD VSS
-xmirror RBL OUT VDD readout_mirror
+.subckt full_scale OUT VB VDD VSS
+xmirror RBL OUT VB VDD readout_mirror
 Ecopy PORT VSS RBL VSS 1
 Vunit PORT BL 0
 XPORT BL VDD VSS read_port
@@ -34,10 +34,11 @@ XRL OUT VSS VSS rppd w={rl_w} l={rl_l}
 
 * supply and clock
 Vdd VDD 0 {vsupply}
+xbias VDD VB 0 cascode_bias
 Vclk CLK 0 PULSE(0 {vsupply} {tsettle} 50p 50p {tstep-tsettle-100p} {tstep})
 
 * inputs, INP on the compute side, INN on the reference side
-xside CM VDD 0 full_scale
+xside CM VB VDD 0 full_scale
 Einp INP CM FOOTN 0 -1
 Einn INN CM FOOTN 0 1
 

@@ -10,8 +10,8 @@
 .param nramp   = 40
 .param span    = 12m
 .param centre  = 0
-.param rl_w    = 2.4u
-.param rl_l    = 172u
+.param rl_w    = 1u
+.param rl_l    = 51u
 
 .options num_threads=1 reltol=1e-4
 
@@ -25,8 +25,8 @@ XDATA   MID WL  VSS VSS sg13_lv_nmos w=0.4u l=4u ng=1
 * corner's own. One read port held at the bitline voltage sets the unit
 * current, and a copy of 20 times its current loads the bitline, to avoid
 * simulating 40 ports. The ramp drives the foot of each load resistor.
-.subckt full_scale OUT FOOT VDD VSS
-xmirror RBL OUT VDD readout_mirror
+.subckt full_scale OUT FOOT VB VDD VSS
+xmirror RBL OUT VB VDD readout_mirror
 Ecopy PORT VSS RBL VSS 1
 Vunit PORT BL 0
 XPORT BL VDD VSS read_port
@@ -36,6 +36,7 @@ XRL OUT FOOT VSS rppd w={rl_w} l={rl_l}
 
 * supply, clock and equaliser
 Vdd VDD 0 {vsupply}
+xbias VDD VB 0 cascode_bias
 Vclk CLK 0 PULSE(0 {vsupply} {tsettle} 50p 50p {tstep-tsettle-100p} {tstep})
 
 * As in the column, the inputs are shorted for the first 3 ns of each step,
@@ -45,8 +46,8 @@ Veq EQ 0 PULSE(0 1 1p 50p 50p 3n {tstep})
 Beq INP INN I = v(INP, INN) * v(EQ) / 500
 
 * inputs, INP on the compute side, INN on the reference side
-xsidep INP FOOTP VDD 0 full_scale
-xsiden INN FOOTN VDD 0 full_scale
+xsidep INP FOOTP VB VDD 0 full_scale
+xsiden INN FOOTN VB VDD 0 full_scale
 * The ramp rests half a strobe at its peak, so the strobes of the falling
 * ramp fall between those of the rising one and the mean of the two
 * crossings halves the step error.

@@ -3,8 +3,8 @@
 * ----------------------------------------------------------------------------
 
 .param vsupply = {vdd}
-.param rl_w    = 2.4u
-.param rl_l    = 172u
+.param rl_w    = 1u
+.param rl_l    = 51u
 
 .options num_threads=1
 
@@ -15,7 +15,8 @@ XDATA   MID WL  VSS VSS sg13_lv_nmos w=0.4u l=4u ng=1
 
 * full scale as in the comparator bench, the test signal at the foot of R_L
 Vdd VDD 0 {vsupply}
-xmirror RBL OUT VDD readout_mirror
+xbias VDD VB 0 cascode_bias
+xmirror RBL OUT VB VDD readout_mirror
 Ecopy PORT 0 RBL 0 1
 Vunit PORT BL 0
 XPORT BL VDD 0 read_port

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# readout_mirror.tcl    Cascoded read-out mirror 4:1, drawn 8:2
+# readout_mirror.tcl    Wide-swing cascoded read-out mirror 4:1, drawn 8:2
 # ----------------------------------------------------------------------------
 
 lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
@@ -7,14 +7,14 @@ package require venda
 
 venda::cell_begin readout_mirror
 
-set geometry [venda::current_mirror -type pmos -ratio {8 2} -w 4.0 -l 4.0 \
-    -cascode {12.0 0.6 2} -internal {XD YD} \
+set geometry [venda::current_mirror -type pmos -ratio {8 2} -w 8.0 -l 3.0 \
+    -cascode {12.0 0.6 2} -cascode_gate VB -internal {XD YD} \
     -input RBL -output OUT -supply VDD -group readout]
 
 # ports on the rails
 set bounds [dict get $geometry bounds]
 set index 1
-foreach {net bundle} {RBL rails OUT cascode_rails VDD rails} {
+foreach {net bundle} {RBL rails OUT cascode_rails VB cascode_rails VDD rails} {
     lassign [dict get $geometry $bundle $net] bottom top
     venda::port_label $net metal2 [lindex $bounds 0] $bottom [lindex $bounds 2] $top $index
     incr index

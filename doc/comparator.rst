@@ -8,10 +8,17 @@ the decision of the last evaluation through the reset phase that follows.
 The comparator evaluates while CLK is high. DOUT is 1 when INP (the compute
 side, VM) is above INN (the reference side, VR) by more than the offset.
 The input pair sits in its own n-well and is driven in the column through
-the load resistors R_L of about 20 kohm, so the cell is sized and measured
-against that source rather than against ideal sources.
+the load resistors R_L, so the cell is sized and measured against that
+source rather than against ideal sources.
 
 The figures below are cited by the names of the runs in Section 8. The
+cell was designed and first measured behind the read-out of revision 2 of
+the plan, the self-cascoded mirror with R_L of about 20 kohm (rppd W 2.4
+um, L 172 um). Revision 3 brought the wide-swing mirror with its cascode
+bias and R_L of about 13 kohm (W 1 um, L 51 um). The benches now use the
+revision-3 read-out, and Section 5.4 gives the offset and delay measured
+with it. The other figures of Sections 5 and 6 come from the runs of
+revision 2 and were not repeated. The
 Architecture is SG13G2 Matched Primitives and CIM Column: Architecture.
 
 
@@ -144,10 +151,11 @@ but the read-out mirror.
 
 ``bench/comparator.sp`` gives each input the operating point of the column
 at full scale. One side of the read-out runs 16 data and 4 pedestal units
-through ``readout_mirror`` into R_L, so its current is the corner's own. A
+through ``readout_mirror`` into R_L, so its current is the corner's own. The
+mirror's cascode gates take VB from the ``cascode_bias`` schematic. A
 copy of that current flows into each input through its own R_L (rppd,
-W 2.4 um, L 172 um), in parallel with 80 fF for the output of the mirror
-(Section 5.3). A slow triangle ramp drives the foot of the two resistors in
+W 1 um, L 51 um since revision 3), in parallel with 80 fF for the output of
+the mirror (Section 5.3). A slow triangle ramp drives the foot of the two resistors in
 opposite directions. The steps follow the column's: an equaliser shorts INP
 and INN for the first 3 ns of each 32 ns step, and CLK rises 16 ns into the
 step and stays high to its end. The operating point is taken first and the
@@ -326,12 +334,45 @@ capacitors, a cascode between the pair and the latch, or a preamplifier
 are the levers, each at a cost in area, headroom or current.
 
 When each input is fed by its own read-out mirror instead of a copy of the
-current (run M1), the offset agrees with the offset bench within 0.01 mV
+current (run M1, revision 2), the offset agrees with the offset bench within 0.01 mV
 at tt and ss_hot, and the largest move of the inputs from one strobe to the
 next is 0.22 mV at tt and 0.70 mV at ss_hot, against a ramp step of about
 0.3 mV at the inputs. A change of decision therefore leaves up to about
 0.4 mV in the mirror at ss_hot for the next step, which the column benches
 must carry.
+
+5.4 Offset and delay with the revision-3 read-out
+-------------------------------------------------
+
+Table 6a gives offset_mv over 20 samples per corner on the extracted
+netlist with the wide-swing mirror, its cascode bias and R_L of W 1 um,
+L 51 um (run S6). The nominal column is the run without mismatch.
+
+.. table:: Table 6a: Offset per corner with the revision-3 read-out, extracted, 20 samples
+
+   ======= ======= ======= ====== ====== ========= ========= ======== ======= ===
+   Corner  VCM (V) Nominal Mean   Sigma  Mean - 3  Mean + 3  Smallest Largest Met
+                   (mV)    (mV)   (mV)   sigma     sigma     (mV)     (mV)
+                                         (mV)      (mV)
+   ======= ======= ======= ====== ====== ========= ========= ======== ======= ===
+   tt      0.402   +0.182  +0.084 0.431  -1.209    +1.377    -0.709   +0.624  yes
+   ss_hot  0.220   +0.420  +0.156 0.640  -1.764    +2.076    -1.047   +1.028  no
+   ff_cold 0.656   -0.062  +0.141 0.416  -1.106    +1.388    -0.686   +0.744  yes
+   sf      0.398   +0.180  +0.108 0.431  -1.185    +1.400    -0.697   +0.624  yes
+   fs      0.404   +0.183  +0.103 0.437  -1.207    +1.412    -0.720   +0.645  yes
+   ======= ======= ======= ====== ====== ========= ========= ======== ======= ===
+
+Row comp_offset is now missed at ss_hot only, by 0.58 mV; fs, which missed
+by 0.006 mV behind the revision-2 read-out, is met with 0.09 mV to spare.
+The sigma at ss_hot is 0.640 mV against 0.601 mV before, so the excess over
+ideal sources that Section 5.3 describes remains. Every sample kept every
+decision through reset (hold_failures 0 in all 100 runs) and no strobe
+ended undecided.
+
+The delay at 1.5 mV with the new common mode (run D4) is 3.99 ns rising and
+4.78 ns falling at tt (VCM 0.402 V), and 6.56 ns and 7.73 ns at ss_hot
+(VCM 0.220 V), within 0.05 ns of Table 7. The supply current in reset is
+127 uA at tt and 93 uA at ss_hot.
 
 
 6 Delay and supply current
@@ -373,17 +414,20 @@ own current at full scale, and it counts against the stretch row e_dec.
 
 The points below are open or were not done.
 
-* Row comp_offset is missed at ss_hot (2.03 mV) and at fs (1.506 mV), for
-  the reason of Section 5.3. Of the levers named there only ideal
+* Row comp_offset is missed at ss_hot, +2.08 mV with the revision-3
+  read-out (run S6; +2.03 mV and fs +1.506 mV with revision 2), for the
+  reason of Section 5.3. Of the levers named there only ideal
   neutralising capacitors were tried, on the schematic.
 * The plan asks for one strobe per nanosecond. With a clock-to-DOUT delay
   of 3.6 ns to 7.7 ns and inputs that settle through R_L with a time
   constant near 20 ns, such a rate measures the bench, not the comparator,
   so the bench steps at 32 ns with the column's equaliser pulse.
-* The input capacitance is about 0.8 pF of gate per side, so R_L C is near
-  17 ns at ss_hot, a second pole on the read-out that bears on row
-  t_mac_dec (design review, Section 2.2). It was not simulated with the
-  column.
+* The input capacitance is about 0.8 pF of gate per side, so R_L C was
+  near 17 ns at ss_hot behind the revision-2 load and is near 11 ns behind
+  the revision-3 load, a second pole on the read-out that bears on row
+  t_mac_dec (design review, Section 2.2). The decision-time study of the
+  revision-3 read-out puts 0.5 pF on VM and VR instead of the comparator
+  itself.
 * The hand calculation of the pair's current-factor term assumes an
   overdrive of 0.2 V to 0.4 V during the integration. It was not read
   from a simulation.
@@ -397,8 +441,9 @@ The points below are open or were not done.
 ======
 
 The figures above come from the runs in Table 8, all dated 2026-12-25 and
-made from the project's root at commit 8f0690a, each signoff sim with its
-own ``--out`` folder.
+made from the project's root, each signoff sim with its own ``--out``
+folder. Runs S6 and D4 were made on the commit that brings the wide-swing
+read-out, and the others at commit 8f0690a with the revision-2 read-out.
 
 .. table:: Table 8: Runs
 
@@ -406,6 +451,9 @@ own ``--out`` folder.
    Run Command                                                     Netlist and corners
    === =========================================================== =====================================
    S5  ``signoff run signoff/cim_column.toml``                     extracted, 5 corners, 20 samples each
+   S6  ``signoff run signoff/cim_column.toml``                     as S5, revision-3 read-out
+   D4  ``signoff sim signoff/cim_column.toml comparator_delay      extracted, tt and ss_hot, no mismatch,
+       --corner C --samples 0 --out DIR -j 1``                     revision-3 read-out
    B1  ``tclsh tools/cap_balance.tcl NETLIST INP INN P Q X Y QN QL extracted netlist of S5
        SN1 SN2``, NETLIST the extracted comparator of S5
    D1  ``signoff sim signoff/cim_column.toml comparator_delay      extracted, each corner, no mismatch

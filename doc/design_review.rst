@@ -709,3 +709,53 @@ or of a schematic variant, and the variants are not kept in the repository.
 The input pole of Section 2.2 remains. The pair holds about 0.8 pF of gate
 per side, so R_L C is near 17 ns at ss_hot, and it was not simulated with
 the column.
+
+5 Review of revision 3
+======================
+
+Revision 3 of the plan replaced the read-out after the landed
+self-cascoded mirror was measured (Section 3), with a wide-swing cascoded
+mirror, a shared cascode bias and P = 4 pedestal rows. A review of that
+revision worked cases at ss_hot and recomputed its budgets, and Table 11
+gives its findings in the project's terms with the fix and the test or run
+that covers each. The wide-swing read-out, its cascode bias and the gain
+bench at the column's own currents carry the fix of item 13, and the
+decision-time study of the schematic column measures item 12.
+
+.. table:: Table 11: Faults of revision 3
+
+   +-----+-------------------------------------+----------+---------------------------------+------------------------------+
+   | No. | Failing case                        | Severity | Fix                             | Covered by                   |
+   +=====+=====================================+==========+=================================+==============================+
+   | 12  | The first step of a burst started   | serious  | PED and HALF lead the first EQ  | Decision time on a schematic |
+   |     | from bitlines that were still       |          | pulse by t_ped, held by the     | column, run N1. The (1,0)    |
+   |     | settling. With PED and HALF one     |          | sequencer as a count of cycles, | burst at ss_hot needs t_ped  |
+   |     | decision time (25 ns) ahead of a    |          | and the decision bench gains    | of 600 ns to be no slower    |
+   |     | (1,0) step at ss_hot, RBL and RBLR  |          | the first step of a burst       | than the slowest settled     |
+   |     | were still about 0.1 V above their  |          | before (1,0) and before (0,0).  | step, because VB dips to     |
+   |     | settled values, and VM - VR read    |          |                                 | 41 mV. mac_decision once     |
+   |     | -0.27 mV where a settled column     |          |                                 | built.                       |
+   |     | had 1.5 mV.                         |          |                                 |                              |
+   +-----+-------------------------------------+----------+---------------------------------+------------------------------+
+   | 13  | R_L sized with bcs resistors at     | serious  | R_L sized at that crossing for  | readout_gain at the          |
+   |     | ff_cold left VM at 0.95 V at the    |          | VM of at most 0.8 V (rppd W 1   | crossing (Read-out mirror    |
+   |     | crossing of ff, -40 C and 1.32 V    |          | um, L 51 um), which lowers the  | gain, run G3: VM 0.797 V,    |
+   |     | with wcs resistors, where the       |          | ss_hot signal by about a sixth. | error -0.17 %); the          |
+   |     | full-scale gain error reached       |          |                                 | crossing runs, still         |
+   |     | -2.9 % and -3.6 %.                  |          |                                 | pending.                     |
+   +-----+-------------------------------------+----------+---------------------------------+------------------------------+
+   | 14  | mac_margin left out the final       | moderate | mac_margin runs every final     | mac_margin, not built yet    |
+   |     | states (16,16) and (1,1), although  |          | state of mac_decision, and      | (row dec_margin pending).    |
+   |     | (16,16) had the lowest margin in    |          | margin_mv takes the lowest      |                              |
+   |     | the study, and the strobe rule      |          | nominal among them.             |                              |
+   |     | needs a sigma at every final state. |          |                                 |                              |
+   +-----+-------------------------------------+----------+---------------------------------+------------------------------+
+   | 15  | The energy budget was low. The      | moderate | Budget restated, e_dec expected | Stretch row e_dec in         |
+   |     | read-out draws about 308 uA at tt   |          | to be missed and reported as    | mac_decision, not built      |
+   |     | full scale, so a decision costs     |          | measured.                       | yet.                         |
+   |     | about 10 pJ at tt and 20 pJ at      |          |                                 |                              |
+   |     | ff_cold before the comparator,      |          |                                 |                              |
+   |     | against the 10 pJ goal.             |          |                                 |                              |
+   +-----+-------------------------------------+----------+---------------------------------+------------------------------+
+
+No limit of the specification was eased for any of them.

@@ -98,7 +98,7 @@ then one ``violation:`` line per finding, and ends with
    +-----------+----------------------------------------------------------------+
    | dummy     | dummy islands at the two ends of the member's row              |
    +-----------+----------------------------------------------------------------+
-   | space_a   | spacing before the island along the current                   |
+   | space_a   | spacing before the island along the current                    |
    +-----------+----------------------------------------------------------------+
    | space_b   | spacing after the island along the current                     |
    +-----------+----------------------------------------------------------------+
@@ -119,22 +119,27 @@ exit, on a missing count line and on a count above 0.
 =========
 
 Every generated cell passes with no violation in run L1, which is
-``make lde`` on the generators of the commit that adds this report. Table 3
-summarises the groups, with the least n-well distance of each side over
-the group's members.
+``make lde`` on the generators of the commit that adds this report, and in
+run L2, the same command on the commit that brings the wide-swing read-out
+mirror. Table 3 summarises the groups, with the least n-well distance of
+each side over the group's members. The ``readout_mirror`` rows come from
+run L2 and the others from run L1. ``cascode_bias`` holds no matched group,
+its entry in the group list is empty, and run L2 reports
+``violations = 0`` for it. The arrays are described in the array's own
+datasheet.
 
-.. table:: Table 3: Matched groups of the generated cells (run L1)
+.. table:: Table 3: Matched groups of the generated cells (runs L1 and L2)
 
    +------------------+-----------------+---------+--------+--------+-------+-------+---------+---------------------------------+
    | Cell             | Group           | Members | W (um) | L (um) | SA =  | Dummy | Spacing | Least n-well distance (um),     |
    |                  |                 |         |        |        | SB    | ends  | (um)    | left / right / bottom / top     |
    |                  |                 |         |        |        | (um)  |       |         |                                 |
    +==================+=================+=========+========+========+=======+=======+=========+=================================+
-   | readout_mirror   | readout         | 10      | 4.000  | 4.000  | 0.400 | 2 / 2 | 0.420   | 15.330 / 15.330 / 22.490 /      |
+   | readout_mirror   | readout         | 10      | 8.000  | 3.000  | 0.400 | 2 / 2 | 0.420   | 13.330 / 13.330 / 23.190 /      |
    |                  |                 |         |        |        |       |       |         | 3.000                           |
    +------------------+-----------------+---------+--------+--------+-------+-------+---------+---------------------------------+
-   | readout_mirror   | readout_cascode | 20      | 12.000 | 0.600  | 0.400 | 2 / 2 | 0.420   | 23.230 / 23.230 / 3.000 /       |
-   |                  |                 |         |        |        |       |       |         | 14.490                          |
+   | readout_mirror   | readout_cascode | 20      | 12.000 | 0.600  | 0.400 | 2 / 2 | 0.420   | 16.230 / 16.230 / 3.000 /       |
+   |                  |                 |         |        |        |       |       |         | 19.190                          |
    +------------------+-----------------+---------+--------+--------+-------+-------+---------+---------------------------------+
    | mirror_1to4      | mirror          | 10      | 4.000  | 2.000  | 0.400 | 2 / 2 | 0.420   | 7.940 / 7.940 / 3.620 / 3.000   |
    +------------------+-----------------+---------+--------+--------+-------+-------+---------+---------------------------------+
@@ -151,43 +156,44 @@ gate. The row ``latch_p`` holds a dummy between its two halves
 (``DDABDBADD``), so its members see the same 0.420 um spacing on both
 sides.
 
-The check's output of run L1 for each cell follows, copied from
-``build/lde/CELL.txt`` without change.
+The check's output for each cell follows, copied from
+``build/lde/CELL.txt`` without change, from run L2 for ``readout_mirror``
+and from run L1 for the others.
 
 ::
 
    cell readout_mirror
    group            role gate_um               w_um    l_um   sa_um   sb_um dummy space_a space_b  well_l  well_r  well_b  well_t
-   readout          A    (10.840, 0.000)      4.000   4.000   0.400   0.400   2/2   0.420   0.420  15.330  62.310  22.490   3.000
-   readout          A    (16.060, 0.000)      4.000   4.000   0.400   0.400   2/2   0.420   0.420  20.550  57.090  22.490   3.000
-   readout          B    (21.280, 0.000)      4.000   4.000   0.400   0.400   2/2   0.420   0.420  25.770  51.870  22.490   3.000
-   readout          A    (26.500, 0.000)      4.000   4.000   0.400   0.400   2/2   0.420   0.420  30.990  46.650  22.490   3.000
-   readout          A    (31.720, 0.000)      4.000   4.000   0.400   0.400   2/2   0.420   0.420  36.210  41.430  22.490   3.000
-   readout          A    (36.940, 0.000)      4.000   4.000   0.400   0.400   2/2   0.420   0.420  41.430  36.210  22.490   3.000
-   readout          A    (42.160, 0.000)      4.000   4.000   0.400   0.400   2/2   0.420   0.420  46.650  30.990  22.490   3.000
-   readout          B    (47.380, 0.000)      4.000   4.000   0.400   0.400   2/2   0.420   0.420  51.870  25.770  22.490   3.000
-   readout          A    (52.600, 0.000)      4.000   4.000   0.400   0.400   2/2   0.420   0.420  57.090  20.550  22.490   3.000
-   readout          A    (57.820, 0.000)      4.000   4.000   0.400   0.400   2/2   0.420   0.420  62.310  15.330  22.490   3.000
-   readout_cascode  A    (18.740, -19.490)   12.000   0.600   0.400   0.400   2/2   0.420   0.420  23.230  57.810   3.000  14.490
-   readout_cascode  A    (20.560, -19.490)   12.000   0.600   0.400   0.400   2/2   0.420   0.420  25.050  55.990   3.000  14.490
-   readout_cascode  B    (22.380, -19.490)   12.000   0.600   0.400   0.400   2/2   0.420   0.420  26.870  54.170   3.000  14.490
-   readout_cascode  A    (24.200, -19.490)   12.000   0.600   0.400   0.400   2/2   0.420   0.420  28.690  52.350   3.000  14.490
-   readout_cascode  A    (26.020, -19.490)   12.000   0.600   0.400   0.400   2/2   0.420   0.420  30.510  50.530   3.000  14.490
-   readout_cascode  A    (27.840, -19.490)   12.000   0.600   0.400   0.400   2/2   0.420   0.420  32.330  48.710   3.000  14.490
-   readout_cascode  A    (29.660, -19.490)   12.000   0.600   0.400   0.400   2/2   0.420   0.420  34.150  46.890   3.000  14.490
-   readout_cascode  B    (31.480, -19.490)   12.000   0.600   0.400   0.400   2/2   0.420   0.420  35.970  45.070   3.000  14.490
-   readout_cascode  A    (33.300, -19.490)   12.000   0.600   0.400   0.400   2/2   0.420   0.420  37.790  43.250   3.000  14.490
-   readout_cascode  A    (35.120, -19.490)   12.000   0.600   0.400   0.400   2/2   0.420   0.420  39.610  41.430   3.000  14.490
-   readout_cascode  A    (36.940, -19.490)   12.000   0.600   0.400   0.400   2/2   0.420   0.420  41.430  39.610   3.000  14.490
-   readout_cascode  A    (38.760, -19.490)   12.000   0.600   0.400   0.400   2/2   0.420   0.420  43.250  37.790   3.000  14.490
-   readout_cascode  B    (40.580, -19.490)   12.000   0.600   0.400   0.400   2/2   0.420   0.420  45.070  35.970   3.000  14.490
-   readout_cascode  A    (42.400, -19.490)   12.000   0.600   0.400   0.400   2/2   0.420   0.420  46.890  34.150   3.000  14.490
-   readout_cascode  A    (44.220, -19.490)   12.000   0.600   0.400   0.400   2/2   0.420   0.420  48.710  32.330   3.000  14.490
-   readout_cascode  A    (46.040, -19.490)   12.000   0.600   0.400   0.400   2/2   0.420   0.420  50.530  30.510   3.000  14.490
-   readout_cascode  A    (47.860, -19.490)   12.000   0.600   0.400   0.400   2/2   0.420   0.420  52.350  28.690   3.000  14.490
-   readout_cascode  B    (49.680, -19.490)   12.000   0.600   0.400   0.400   2/2   0.420   0.420  54.170  26.870   3.000  14.490
-   readout_cascode  A    (51.500, -19.490)   12.000   0.600   0.400   0.400   2/2   0.420   0.420  55.990  25.050   3.000  14.490
-   readout_cascode  A    (53.320, -19.490)   12.000   0.600   0.400   0.400   2/2   0.420   0.420  57.810  23.230   3.000  14.490
+   readout          A    (8.840, 0.000)       8.000   3.000   0.400   0.400   2/2   0.420   0.420  13.330  51.310  23.190   3.000
+   readout          A    (13.060, 0.000)      8.000   3.000   0.400   0.400   2/2   0.420   0.420  17.550  47.090  23.190   3.000
+   readout          B    (17.280, 0.000)      8.000   3.000   0.400   0.400   2/2   0.420   0.420  21.770  42.870  23.190   3.000
+   readout          A    (21.500, 0.000)      8.000   3.000   0.400   0.400   2/2   0.420   0.420  25.990  38.650  23.190   3.000
+   readout          A    (25.720, 0.000)      8.000   3.000   0.400   0.400   2/2   0.420   0.420  30.210  34.430  23.190   3.000
+   readout          A    (29.940, 0.000)      8.000   3.000   0.400   0.400   2/2   0.420   0.420  34.430  30.210  23.190   3.000
+   readout          A    (34.160, 0.000)      8.000   3.000   0.400   0.400   2/2   0.420   0.420  38.650  25.990  23.190   3.000
+   readout          B    (38.380, 0.000)      8.000   3.000   0.400   0.400   2/2   0.420   0.420  42.870  21.770  23.190   3.000
+   readout          A    (42.600, 0.000)      8.000   3.000   0.400   0.400   2/2   0.420   0.420  47.090  17.550  23.190   3.000
+   readout          A    (46.820, 0.000)      8.000   3.000   0.400   0.400   2/2   0.420   0.420  51.310  13.330  23.190   3.000
+   readout_cascode  A    (11.740, -20.190)   12.000   0.600   0.400   0.400   2/2   0.420   0.420  16.230  50.810   3.000  19.190
+   readout_cascode  A    (13.560, -20.190)   12.000   0.600   0.400   0.400   2/2   0.420   0.420  18.050  48.990   3.000  19.190
+   readout_cascode  B    (15.380, -20.190)   12.000   0.600   0.400   0.400   2/2   0.420   0.420  19.870  47.170   3.000  19.190
+   readout_cascode  A    (17.200, -20.190)   12.000   0.600   0.400   0.400   2/2   0.420   0.420  21.690  45.350   3.000  19.190
+   readout_cascode  A    (19.020, -20.190)   12.000   0.600   0.400   0.400   2/2   0.420   0.420  23.510  43.530   3.000  19.190
+   readout_cascode  A    (20.840, -20.190)   12.000   0.600   0.400   0.400   2/2   0.420   0.420  25.330  41.710   3.000  19.190
+   readout_cascode  A    (22.660, -20.190)   12.000   0.600   0.400   0.400   2/2   0.420   0.420  27.150  39.890   3.000  19.190
+   readout_cascode  B    (24.480, -20.190)   12.000   0.600   0.400   0.400   2/2   0.420   0.420  28.970  38.070   3.000  19.190
+   readout_cascode  A    (26.300, -20.190)   12.000   0.600   0.400   0.400   2/2   0.420   0.420  30.790  36.250   3.000  19.190
+   readout_cascode  A    (28.120, -20.190)   12.000   0.600   0.400   0.400   2/2   0.420   0.420  32.610  34.430   3.000  19.190
+   readout_cascode  A    (29.940, -20.190)   12.000   0.600   0.400   0.400   2/2   0.420   0.420  34.430  32.610   3.000  19.190
+   readout_cascode  A    (31.760, -20.190)   12.000   0.600   0.400   0.400   2/2   0.420   0.420  36.250  30.790   3.000  19.190
+   readout_cascode  B    (33.580, -20.190)   12.000   0.600   0.400   0.400   2/2   0.420   0.420  38.070  28.970   3.000  19.190
+   readout_cascode  A    (35.400, -20.190)   12.000   0.600   0.400   0.400   2/2   0.420   0.420  39.890  27.150   3.000  19.190
+   readout_cascode  A    (37.220, -20.190)   12.000   0.600   0.400   0.400   2/2   0.420   0.420  41.710  25.330   3.000  19.190
+   readout_cascode  A    (39.040, -20.190)   12.000   0.600   0.400   0.400   2/2   0.420   0.420  43.530  23.510   3.000  19.190
+   readout_cascode  A    (40.860, -20.190)   12.000   0.600   0.400   0.400   2/2   0.420   0.420  45.350  21.690   3.000  19.190
+   readout_cascode  B    (42.680, -20.190)   12.000   0.600   0.400   0.400   2/2   0.420   0.420  47.170  19.870   3.000  19.190
+   readout_cascode  A    (44.500, -20.190)   12.000   0.600   0.400   0.400   2/2   0.420   0.420  48.990  18.050   3.000  19.190
+   readout_cascode  A    (46.320, -20.190)   12.000   0.600   0.400   0.400   2/2   0.420   0.420  50.810  16.230   3.000  19.190
    violations = 0
 
 ::

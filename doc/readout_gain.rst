@@ -2,46 +2,232 @@
 Read-out mirror gain
 ====================
 
-``readout_mirror`` copies the bitline current into the load resistor at a
-ratio of 4:1. It is a cascoded PMOS mirror of two rows. The mirror row holds
-eight diode-side islands M1 and two output islands M2, all W 4 um, L 4 um,
-with their gates on RBL. The cascode row holds sixteen diode-side islands M3
-and four output islands M4, all W 12 um, L 0.6 um, also gated by RBL. M1
-drains into XD and M2 into YD, and the cascodes carry those currents on to RBL
-and OUT. Each cascode island carries I_in / 16 on both sides, so M3 and M4 run
-at equal current density and hold XD and YD at nearly the same voltage. M1 and
-M2 then see the same source-drain voltage, and their output conductance drops
-out of the ratio. RBL stays at VDD - V_SG(M1) as with a plain diode, because
-the wide, short cascodes run in moderate inversion (g_m / I_d of 17/V to 25/V
-at mid-scale) and need little more than a threshold between XD and RBL.
+``readout_mirror`` copies the bitline current into the load resistor R_L at
+a ratio of 4:1. It is a wide-swing cascoded PMOS mirror of two rows. The
+mirror row holds eight diode-side islands M1 and two output islands M2, all
+W 8 um, L 3 um, with their gates on RBL. The cascode row holds sixteen
+diode-side islands M3 and four output islands M4, all W 12 um, L 0.6 um,
+with their gates on the bias node VB. M1 drains into XD and M2 into YD. The
+diode-side cascodes M3 carry their current on into RBL, so RBL is both the
+drain of the diode branch and the gate of the mirror row, and M4 carries the
+output current to OUT. Each cascode island carries I_in / 16 on both sides,
+so M3 and M4 run at equal current density and hold XD and YD at nearly the
+same voltage. M1 and M2 then see the same source-drain voltage, so their
+output conductance drops out of the ratio on the output's load line, while
+RBL sits one source-gate voltage below VDD. Only the mirror row's gates load
+the bitline.
 
-The figures below are cited by the numbers of the runs in Section 8. The
-Architecture is SG13G2 Matched Primitives and CIM Column: Architecture.
+VB comes from ``cascode_bias``, shared by both mirrors of the column. The
+figures below are cited by the numbers of the runs in Section 8. The
+Architecture is SG13G2 Matched Primitives and CIM Column: Architecture,
+revision 3.
 
 
 1 Cell
 ======
 
-The islands of the cell are listed in Table 1. Every well is on VDD, and each
-row closes with two dummy islands at each end.
+The islands of the cell are listed in Table 1. Every well is on VDD, and
+each row closes with two dummy islands at each end.
 
 .. table:: Table 1: Islands of readout_mirror
 
    ====== ============ ======= ======= ====== ===== ====
    Device Instances    W       L       Source Drain Gate
    ====== ============ ======= ======= ====== ===== ====
-   M1     XA1 to XA8   4.00 um 4.00 um VDD    XD    RBL
-   M2     XB1, XB2     4.00 um 4.00 um VDD    YD    RBL
-   M3     XC1 to XC16  12.0 um 0.60 um XD     RBL   RBL
-   M4     XE1 to XE4   12.0 um 0.60 um YD     OUT   RBL
+   M1     XA1 to XA8   8.00 um 3.00 um VDD    XD    RBL
+   M2     XB1, XB2     8.00 um 3.00 um VDD    YD    RBL
+   M3     XC1 to XC16  12.0 um 0.60 um XD     RBL   VB
+   M4     XE1 to XE4   12.0 um 0.60 um YD     OUT   VB
    ====== ============ ======= ======= ====== ===== ====
 
+The ports are RBL, OUT, VB and VDD. The cell passes DRC, LVS and PEX under
+``signoff run`` and has no violation in the layout check of matched groups.
+``current_mirror`` draws the cascode gates on the input (self-cascode) by
+default and on a net of their own with ``-cascode_gate``.
 
-2 Design
-========
 
-2.1 Output conductance and the load line
-----------------------------------------
+2 Cascode bias
+==============
+
+``cascode_bias`` makes VB with a diode-connected sg13_lv_pmos (W 1 um, L
+8 um) from VDD to VB and an rppd resistor from VB to VSS. The resistor is 24
+segments of W 0.5 um and L 16 um in series, drawn by ``rppd_array`` with a
+dummy segment at each end, 768 squares or about 200 kohm at the typical
+sheet resistance. A sg13_lv_pmos of W 10 um, L 10 um with its gate on VB and
+the rest on VDD decouples VB (about 1.5 pF). Table 2 gives VB and the bias
+current on the extracted cell (run B1).
+
+.. table:: Table 2: Cascode bias per corner
+
+   ======= ======= =========== ================
+   Corner  VB (V)  Bias (uA)   Resistor (kohm)
+   ======= ======= =========== ================
+   tt      0.321   1.618       198.4
+   ss_hot  0.237   1.067       221.9
+   ff_cold 0.420   2.369       177.4
+   sf      0.336   1.694       198.4
+   fs      0.307   1.548       198.4
+   ======= ======= =========== ================
+
+The Architecture (Section 5.3) expects about 0.22 V at ss_hot and 0.44 V at
+ff_cold, figures taken with an ideal 200 kohm resistor. The drawn rppd is
+higher at ss_hot (wcs sheet resistance) and lower at ff_cold (bcs), which
+narrows the range by 17 mV at ss_hot and 22 mV at ff_cold. A larger or
+smaller resistor moves both ends the same way, so the sizes were kept.
+
+
+3 Testbench
+===========
+
+``bench/readout_gain.sp`` feeds each of two mirrors from read ports of the
+bit cell, two sg13_lv_nmos of W 0.4 um, L 4 um in series with both gates on
+VDD. One mirror takes 12 ports (mid-scale, 8 data and P = 4 pedestal units)
+and the other 20 (full scale, 16 + 4), so the input is each corner's own
+unit current at the bitline voltage that the mirror sets. VB comes from
+``cascode_bias`` and each output drives its own rppd R_L of W 1 um, L 51 um
+at the corner's resistor section. Zero-volt sources read I_in and I_out.
+
+R_L was sized at the crossing of ff, -40 C and 1.32 V with wcs resistors,
+the highest full scale the ranges allow, so that VM stays at or below 0.8 V
+there (design review, item 13). The bench prints the figures in Table 3.
+
+.. table:: Table 3: Figures of readout_gain
+
+   ===================== ============================================== ====
+   Figure                Meaning                                        Unit
+   ===================== ============================================== ====
+   gain_err_pct          larger of abs(4 I_out / I_in - 1) of the cases %
+   gain_err_mid_pct      4 I_out / I_in - 1 at mid-scale, signed        %
+   gain_err_full_pct     4 I_out / I_in - 1 at full scale, signed       %
+   unit_ua               full-scale input divided by 20                 uA
+   vm_mid_v, vm_full_v   VM                                             V
+   rbl_mid_v, rbl_full_v RBL                                            V
+   vb_v                  VB                                             V
+   sheet_ohm             rppd sheet resistance of the run               ohm
+   ===================== ============================================== ====
+
+Row gain_err holds gain_err_pct at 1.0 % or less, and the stretch row
+gain_err_goal at 0.5 %, at five corners with 30 mismatch samples each. The
+crossing is run as the ff_cold corner with ``--at rsh_rppd=286``, the wcs
+sheet resistance, and the deck prints the sheet resistance it ran with. The
+bench's measurement has its own tcltest cases (``tests/bench.test``), which
+run the deck on ideal stand-ins for the mirror, the read devices, the
+resistor and the bias, with known errors at the two cases.
+
+
+4 Results
+=========
+
+Table 4 gives the nominal figures on the extracted netlist with wire
+resistance, as sign-off uses it (run G1), and at the crossing (run G3).
+
+.. table:: Table 4: Nominal gain error, extracted
+
+   ================== ========= ========= ======= ======== ========= ======== ========= ======
+   Corner             Error     Error     Unit    VM, mid  VM, full  RBL, mid RBL, full VB (V)
+                      mid (%)   full (%)  (uA)    (V)      (V)       (V)      (V)
+   ================== ========= ========= ======= ======== ========= ======== ========= ======
+   tt                 +0.016    +0.022    6.104   0.264    0.402     0.551    0.475     0.321
+   ss_hot             +0.032    +0.021    2.974   0.142    0.220     0.512    0.446     0.237
+   ff_cold            +0.025    -0.002    11.160  0.435    0.656     0.624    0.532     0.420
+   sf                 +0.018    +0.023    6.040   0.258    0.398     0.581    0.504     0.336
+   fs                 +0.016    +0.022    6.130   0.268    0.404     0.524    0.449     0.307
+   ff, -40 C, 1.32 V, +0.025    -0.168    11.124  0.531    0.797     0.624    0.529     0.456
+   wcs resistors
+   ================== ========= ========= ======= ======== ========= ======== ========= ======
+
+At the crossing VM reaches 0.797 V at full scale, within the 0.8 V that R_L
+was sized for, and the full-scale error grows to -0.17 % as the output
+cascode loses headroom. VB rises there too, because the bias resistor takes
+the wcs sheet resistance as well.
+
+Table 5 gives 30 mismatch samples at each corner on the same netlist (run
+G2). Row gain_err is met, with the worst sample at 0.706 % (ss_hot sample 4)
+and 150 values from 0.035 % to 0.706 %. The stretch row gain_err_goal is
+missed by eight samples.
+
+.. table:: Table 5: Gain error over 30 mismatch samples, extracted
+
+   ======= ========= ========= ========= ========= =========
+   Corner  Sigma mid Sigma     Least     Worst     Samples
+           (%)       full (%)  gain_err  gain_err  over 0.5 %
+                               (%)       (%)
+   ======= ========= ========= ========= ========= =========
+   tt      0.248     0.150     0.062     0.589     2
+   ss_hot  0.285     0.179     0.079     0.706     2
+   ff_cold 0.209     0.120     0.035     0.490     0
+   sf      0.251     0.152     0.061     0.601     2
+   fs      0.245     0.149     0.063     0.582     2
+   ======= ========= ========= ========= ========= =========
+
+The mid-scale sigma is the larger, because the mid-scale mirror carries 12
+units against 20 and its islands run at a lower overdrive.
+
+
+5 Hand calculation
+==================
+
+The drawn widths give exactly 4:1, and the cascodes pass their source
+currents unchanged, so with equal islands the gain error is set by the
+source-drain voltages of M1 and M2. An M2 island carries the current of an
+M1 island times 1 + (g_ds / I_d) (V(XD) - V(YD)), so
+
+.. math::
+
+   \frac{4 I_{out}}{I_{in}} - 1 \approx
+     \left( \frac{g_{ds}}{I_d} \right)_{M1,M2} \left( V(XD) - V(YD) \right)
+
+which is positive when YD sits below XD. ``bench/readout_hand.sp`` reads
+V(XD), V(YD) and g_ds / I_d of islands XA1 and XB1 at full scale from the
+schematic and prints both sides (run H1). Table 6 gives the result.
+
+.. table:: Table 6: Full-scale gain error, hand calculation and simulation
+
+   ======= ========= ========== ========== ========== =====
+   Corner  XD - YD   g_ds / I_d Hand       Simulated  Ratio
+   ======= ========= ========== ========== ========== =====
+   tt      +0.730 mV 0.168/V    +0.0123 %  +0.0113 %  1.08
+   ss_hot  +1.854 mV 0.084/V    +0.0155 %  +0.0219 %  0.71
+   ff_cold -1.840 mV 0.321/V    -0.0590 %  -0.0604 %  0.98
+   sf      +1.123 mV 0.145/V    +0.0163 %  +0.0149 %  1.09
+   fs      +0.431 mV 0.193/V    +0.0083 %  +0.0076 %  1.08
+   ======= ========= ========== ========== ========== =====
+
+At ff_cold full scale, the point of largest error, hand and simulation
+agree in sign and within 2 %, so a factor of two or a swapped sign would
+stand out. At ss_hot the error is small enough that gate current and
+junction leakage at 125 C, which reach RBL without passing through M1,
+account for the rest. The schematic's full-scale error at ff_cold (-0.060 %)
+differs from the extracted one of Table 4 (-0.002 %), because the wire
+resistance of the source rails shifts XD and YD by about a millivolt.
+
+
+6 Planted fault
+===============
+
+The fault ``readout_finger_missized`` narrows output island XB1 from 8 um
+to 7.5 um in layout and schematic, so the drawn widths give -3.125 %.
+Row gain_err catches it (run F1). Every one of the 150 samples lies
+outside the limit, from 2.83 % to 3.35 %, the worst at ss_hot sample 22.
+Mismatch spreads the figure on either side of the drawn 3.125 %. The
+patched copy passes DRC and LVS, so only the figure tells it apart.
+
+
+7 Self-cascoded mirror of revision 2
+====================================
+
+The mirror that this design replaced had W 4 um, L 4 um islands in the
+mirror row and every cascode gate on RBL, and its bench held the unit
+current at 5 uA. The sections below record its design, bench and figures as
+they were run on that cell (the runs of Section 8.2). Its output cascode ran
+out of headroom at the column's own ff_cold full scale, and its cascode
+gates doubled the gate area on the bitline (design review, Section 3).
+
+7.1 Design
+----------
+
+7.1.1 Output conductance and the load line
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 In a plain mirror the diode sits at V_SD = V_SG, while the output sits at
 VDD - VM, which moves along the load line of R_L between mid-scale and full
@@ -56,14 +242,14 @@ of 0.041/V at the mid-scale V_SG and 0.032/V at the full-scale V_SG, at tt
 2.55 % extracted (ff_cold sample 13, 83 of 150 samples over 1 %, run R7),
 against the 1.0 % of row gain_err.
 
-2.2 Design attempts
--------------------
+7.1.2 Design attempts
+~~~~~~~~~~~~~~~~~~~~~
 
-Three ways of meeting gain_err were tried, and Table 2 gives the best figures
+Three ways of meeting gain_err were tried, and Table R2 gives the best figures
 of each. The mismatch figures are the worst of 30 samples at each of the five
 corners on the schematic, with seed 0 unless seeds are given.
 
-.. table:: Table 2: Design attempts
+.. table:: Table R2: Design attempts
 
    ========================== ================================= ======================== ===
    Attempt                    Geometry                          Worst gain error         Run
@@ -88,23 +274,23 @@ corners on the schematic, with seed 0 unless seeds are given.
 Resizing the plain mirror leaves a systematic error of at least 0.84 % at the
 nominal points before any mismatch, and the only plain size tried that met
 the row with mismatch (W 12 um, L 8 um) puts a 69 ns time constant on the
-diode node at ss_hot (Table 3). The cascode cuts the nominal error to 0.29 %
+diode node at ss_hot (Table R3). The cascode cuts the nominal error to 0.29 %
 to 0.51 %, and what separates the three cascoded versions is mismatch, which
 falls as the gate area of M1 and M2 grows. With L 2 um the worst sample
 exceeded 1 % for four seeds of five, and with L 3 um for three. With L 4 um
 it stayed between 0.65 % and 0.82 % over the five seeds.
 
-2.3 Choice and its cost
------------------------
+7.1.3 Choice and its cost
+~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The cascoded mirror with M1 at W 4 um, L 4 um and a 16:4 cascode row of
-W 12 um, L 0.6 um islands was chosen. Its cost is settling. Table 3 gives the
+W 12 um, L 0.6 um islands was chosen. Its cost is settling. Table R3 gives the
 small-signal time constant of the diode node at its smallest current
 (2.5 units of 2.3 uA, 5.75 uA, at ss_hot), with device capacitance only,
 taken from the -3 dB point of an AC run of the mirror alone into R_L (run
 R11).
 
-.. table:: Table 3: Diode-node time constant at 5.75 uA, ss_hot
+.. table:: Table R3: Diode-node time constant at 5.75 uA, ss_hot
 
    ================================================ =============
    Mirror                                           Time constant
@@ -120,11 +306,11 @@ The chosen mirror has four times the time constant of the starting point.
 The MAC-to-decision time is about three diode time constants plus the output
 pole and the comparator delay (Architecture, Section 7.3), so the diode node
 alone now takes about 63 ns at ss_hot, against the 50 ns of row t_mac_dec.
-This is the main risk of the design (Section 7).
+This is the main risk of the design (Section 7.6).
 
 
-3 Testbench
-===========
+7.2 Testbench
+-------------
 
 ``bench/readout_gain.sp`` sinks the bitline current from RBL with an ideal
 current source and loads OUT with an ideal 22.2 kohm resistor to ground. That
@@ -132,9 +318,9 @@ value is the R_L which puts VM at 0.8 V at ff_cold full scale (18 units of
 about 8 uA, 36 uA out). A resistor is used rather than a source at
 R_L I_in / 4, so the output's drain voltage follows its own current as it
 does in the column. Zero-volt sources read I_in and I_out, and one DC sweep
-gives both cases of Table 4.
+gives both cases of Table R4.
 
-.. table:: Table 4: Input cases
+.. table:: Table R4: Input cases
 
    ========== ===== ====== =========== ========
    Case       Units I_in   Ideal I_out Ideal VM
@@ -145,9 +331,9 @@ gives both cases of Table 4.
 
 The unit current is held at its tt value of 5 uA in every corner, so a corner
 changes the mirror, the supply and the temperature, but not the input or the
-load line. The bench prints the figures in Table 5.
+load line. The bench prints the figures in Table R5.
 
-.. table:: Table 5: Figures of readout_gain
+.. table:: Table R5: Figures of readout_gain
 
    ===================== ============================================== ====
    Figure                Meaning                                        Unit
@@ -166,8 +352,8 @@ run the bench with its title line replaced on an ideal stand-in mirror with
 known errors at the two cases.
 
 
-4 Hand calculation
-==================
+7.3 Hand calculation
+--------------------
 
 The drawn widths give exactly 4:1, so with equal islands the gain error is
 set by the source-drain voltages of M1 and M2. Because the cascode holds
@@ -183,11 +369,11 @@ the current of an M1 island times 1 + (g_ds / I_d) (V(XD) - V(YD)), so
 
 which is positive when YD sits below XD. V(XD), V(YD) and the g_ds and I_d of
 island XA1 were read from nominal operating points of the schematic with the
-kit's models (run R10), and Table 6 compares the result with the simulated
+kit's models (run R10), and Table R6 compares the result with the simulated
 error of the same run. Those simulated errors agree with the schematic runs of
 the bench (run R3) to 0.0001 %.
 
-.. table:: Table 6: Gain error, hand calculation and simulation
+.. table:: Table R6: Gain error, hand calculation and simulation
 
    ======= ========== ========== ======== ======== ========== ========= ========= =====
    Corner  Case       XD - YD    V_SD     V_DSsat  g_ds / I_d Hand      Simulated Ratio
@@ -222,19 +408,19 @@ from 0.41/V to 0.45/V. The mean of the two slopes predicts -0.371 %, against
 the cascode islands to the well at 125 C take the remaining 0.009 %.
 
 
-5 Simulated gain error
-======================
+7.4 Simulated gain error
+------------------------
 
-5.1 Nominal
------------
+7.4.1 Nominal
+~~~~~~~~~~~~~
 
-Table 7 gives the nominal figures on the extracted netlist with wire
+Table R7 gives the nominal figures on the extracted netlist with wire
 resistance, as sign-off uses it (run R1). The largest error is at ss_hot full
-scale, where the output cascode runs short of headroom (Section 4). The
+scale, where the output cascode runs short of headroom (Section 7.3). The
 extraction with capacitance only (run R5) and the schematic (run R3) give
 gain_err_pct within 0.05 % of these at every corner.
 
-.. table:: Table 7: Nominal gain error per corner, extracted
+.. table:: Table R7: Nominal gain error per corner, extracted
 
    ======= ====== ======== ========= ============ ======== =========
    Corner  VDD    Error    Error     gain_err_pct RBL, mid RBL, full
@@ -247,10 +433,10 @@ gain_err_pct within 0.05 % of these at every corner.
    fs      1.20 V +0.078   -0.050    0.078        0.434    0.292
    ======= ====== ======== ========= ============ ======== =========
 
-5.2 Mismatch
-------------
+7.4.2 Mismatch
+~~~~~~~~~~~~~~
 
-Table 8 gives 30 mismatch samples at each corner on the same netlist (run
+Table R8 gives 30 mismatch samples at each corner on the same netlist (run
 R2). Row gain_err is met, with the worst sample at 0.635 % (ss_hot sample 11)
 and 150 values from 0.041 % to 0.635 %. The stretch row gain_err_goal is
 missed by three ss_hot samples. The sign-off run with wire resistance (run S2)
@@ -258,7 +444,7 @@ gave the same worst value and sample. With capacitance only the worst sample
 is 0.667 % (ss_hot sample 11, 150 values from 0.049 % to 0.667 %, six over
 0.5 %), in run R5 and in the sign-off run S1.
 
-.. table:: Table 8: Gain error over 30 mismatch samples, extracted
+.. table:: Table R8: Gain error over 30 mismatch samples, extracted
 
    ======= ========= ========= ========= ========= ========= ========= ====== =========
    Corner  Mean mid  Sigma mid Mean full Sigma     Least     Worst     Worst  Samples
@@ -276,17 +462,17 @@ The full-scale sigma of 0.13 % to 0.16 % is below the 0.27 % per mirror that
 the matching budget carries (Architecture, Section 7.2).
 
 
-5.3 Crossings
--------------
+7.4.3 Crossings
+~~~~~~~~~~~~~~~
 
 The bench was run once, nominal and outside CI, at the two crossings of
 temperature and supply that the ranges allow. The resistor crossings do not
-apply, because the bench loads the mirror with an ideal resistor. Table 8a
+apply, because the bench loads the mirror with an ideal resistor. Table R8a
 gives the results on the extracted netlist with wire resistance (runs X1 and
 X2). The mirror meets the row at both, and RBL at full scale falls to 0.18 V
 at ss and -40 C, the lowest of any point run.
 
-.. table:: Table 8a: Gain error at the crossings, extracted
+.. table:: Table R8a: Gain error at the crossings, extracted
 
    ================== ====== ======== ========= ============ ======== =========
    Crossing           VDD    Error    Error     gain_err_pct RBL, mid RBL, full
@@ -297,14 +483,14 @@ at ss and -40 C, the lowest of any point run.
    ================== ====== ======== ========= ============ ======== =========
 
 
-6 Planted fault
-===============
+7.5 Planted fault
+-----------------
 
 The fault ``readout_finger_missized`` narrows output island XB1 from 4 um to
-3.5 um in layout and schematic, so the drawn widths give -6.25 %. Table 9
+3.5 um in layout and schematic, so the drawn widths give -6.25 %. Table R9
 gives the figures on the extracted netlist of the patched layout (run R6).
 
-.. table:: Table 9: Gain error with XB1 at 3.5 um, extracted
+.. table:: Table R9: Gain error with XB1 at 3.5 um, extracted
 
    ================ ======== ========= ============= ==========
    Extraction       Mid, tt  Full, tt  gain_err_pct, Samples
@@ -320,12 +506,12 @@ run S1 caught the fault at 6.35 % there. The least of the 150 faulty
 samples, 5.44 %, is more than five times the limit of gain_err.
 
 
-7 Risks
-=======
+7.6 Risks
+---------
 
-The diode-node time constant of 20.9 ns at ss_hot (Table 3) threatens row
+The diode-node time constant of 20.9 ns at ss_hot (Table R3) threatens row
 t_mac_dec. Three time constants alone exceed its 50 ns, and the wiring of the
-column adds to the device capacitance of Table 3. The row stays pending until
+column adds to the device capacitance of Table R3. The row stays pending until
 the decision bench measures it.
 
 The L 4 um mirror islands need a larger V_SG than the L 2 um islands of the
@@ -350,16 +536,44 @@ at ff_cold. The other four corners stay within 0.1 % nominal. The load
 resistor belongs to the column and is set there (design review, Section 3,
 fault 2).
 
+
 8 Runs
 ======
 
-The figures above come from the runs in Table 10, all dated 2026-12-25. The
+8.1 Runs of the wide-swing mirror
+---------------------------------
+
+The figures of Sections 1 to 6 come from the runs in Table 7, made from a
+copy of the project's root after ``make cells``, each with its own ``--out``
+folder.
+
+.. table:: Table 7: Runs of the wide-swing mirror
+
+   === ================================================================ ============================================
+   Run Command                                                          Netlist
+   === ================================================================ ============================================
+   B1  ``signoff sim signoff/cim_column.toml cascode_bias --corner C    extracted, capacitance only
+       --samples 0``
+   G1  ``signoff sim signoff/cim_column.toml readout_gain --samples 0`` extracted, wire resistance
+   G2  ``signoff sim signoff/cim_column.toml readout_gain               extracted, wire resistance
+       --samples 30``
+   G3  ``signoff sim signoff/cim_column.toml readout_gain --corner      extracted, wire resistance
+       ff_cold --at rsh_rppd=286 --samples 0``
+   H1  ``signoff sim signoff/cim_column.toml readout_hand --schematic   schematic
+       --samples 0``
+   F1  ``signoff run signoff/cim_column.toml``                          extracted, with the fault
+   === ================================================================ ============================================
+
+8.2 Runs of the self-cascoded mirror
+------------------------------------
+
+The figures above come from the runs in Table R10, all dated 2026-12-25. The
 signoff sim runs were made from the project's root, or from a scratch copy of
 it where the table says so, each with its own ``--out`` folder. The ngspice
 decks were run in a scratch folder beside a copy of the kit's ``.spiceinit``,
 with PDK=ihp-sg13g2 and one thread each.
 
-.. table:: Table 10: Runs
+.. table:: Table R10: Runs
 
    === ================================================================ ============================================
    Run Command                                                          Netlist
@@ -387,7 +601,7 @@ with PDK=ihp-sg13g2 and one thread each.
                                                                         L 2, 3 and 4 um, R_L 22.2, 25 and 28 kohm
    R10 ``ngspice -b op_C.sp``, ``leak_C.sp``, ``m2_ss_hot.sp``,         schematic with XD and YD as ports
        ``bulk_ss_hot.sp``
-   R11 ``ngspice -b tau_M.sp``                                          each mirror of Table 3
+   R11 ``ngspice -b tau_M.sp``                                          each mirror of Table R3
    R12 ``ngspice -b col_C_M.sp``, ``col_ff_cold_probe.sp``              cascoded and plain W 4 um, L 2 um mirrors
    R13 ``ngspice -b finger_gds.sp``                                     one W 4 um, L 2 um island
    S3  ``signoff run signoff/cim_column.toml``                          extracted, wire resistance, with row
@@ -438,7 +652,7 @@ XD and YD added as ports.
    .endc
    .end
 
-The time constants of Table 3 come from the same set-up at ss_hot (mos_ss,
+The time constants of Table R3 come from the same set-up at ss_hot (mos_ss,
 125 C, 1.08 V) with the input source replaced by ``Iin RBL 0 DC 5.75u AC 1``,
 an AC sweep of V(RBL), and 1 / (2 pi f) at the frequency where V(RBL) has
 fallen to 1/sqrt(2) of its low-frequency value.

@@ -47,10 +47,11 @@ proc venda::mirror_pattern {diode output dummies} {
 # With -cascode {W L factor} a second row of cascodes, factor times the
 # islands of the mirror row, is drawn below the mirror row. Each row has its
 # own rail bundle, because straps of the two rows would cross in a shared
-# one, and Metal1 jogs at both ends join the rails of common nets. Every
-# cascode gate sits on the input, so the cascodes hold the drains of both
-# mirror devices at the same voltage and the output conductance of the
-# mirror row drops out of the ratio.
+# one, and Metal1 jogs at both ends join the rails of common nets. The
+# cascode gates sit on -cascode_gate, the input by default (self-cascode),
+# or a bias net of their own (wide swing). Either way the cascodes hold the
+# drains of both mirror devices at the same voltage, so the output
+# conductance of the mirror row drops out of the ratio.
 proc venda::current_mirror {args} {
     set defaults [list \
         -type     pmos \
@@ -64,6 +65,7 @@ proc venda::current_mirror {args} {
         -dummies  [style dummies_default] \
         -origin   {0 0} \
         -cascode  {} \
+        -cascode_gate "" \
         -internal {XD YD} \
     ]
     array set opt [parse_options current_mirror $defaults $args]
@@ -87,6 +89,10 @@ proc venda::current_mirror {args} {
     # mirror row above its bundle, cascode row below the second bundle
     lassign $opt(-cascode) cascode_w cascode_l factor
     lassign $opt(-internal) node_a node_b
+    set bias [expr {$opt(-cascode_gate) eq "" ? $opt(-input) : $opt(-cascode_gate)}]
+    if {$bias in [list $opt(-output) $opt(-supply) $node_a $node_b]} {
+        error "current_mirror: cascode gate $bias is already a net of the mirror"
+    }
     set cascode_pattern [mirror_pattern [expr {$diode * $factor}] \
         [expr {$output * $factor}] $opt(-dummies)]
     set mirror [row_plan [concat [row_defaults] [list -type $opt(-type) -w $opt(-w) -l $opt(-l) \
@@ -97,8 +103,8 @@ proc venda::current_mirror {args} {
     set cascode [row_plan [concat [row_defaults] [list -type $opt(-type) -w $cascode_w -l $cascode_l \
         -pattern $cascode_pattern -supply $opt(-supply) -group $opt(-group)_cascode \
         -nets [dict create \
-            A [dict create gate $opt(-input) drain $opt(-input)  source $node_a] \
-            B [dict create gate $opt(-input) drain $opt(-output) source $node_b]]]]]
+            A [dict create gate $bias drain $opt(-input)  source $node_a] \
+            B [dict create gate $bias drain $opt(-output) source $node_b]]]]]
 
     set x [nm [lindex $opt(-origin) 0]]
     set y [nm [lindex $opt(-origin) 1]]
@@ -110,8 +116,11 @@ proc venda::current_mirror {args} {
     set upper_rails [rail_bundle [list $opt(-supply) $node_a $node_b $opt(-input)] \
         [expr {$y - [dict get $mirror reach] - [style rail_gap]}]]
     set low [lindex [rails_span $upper_rails] 0]
-    set lower_rails [rail_bundle [list $opt(-input) $opt(-output) $node_a $node_b $opt(-supply)] \
-        [expr {$low - [style rail_gap]}]]
+    set lower_nets [list $opt(-input) $opt(-output) $node_a $node_b $opt(-supply)]
+    if {$bias ne $opt(-input)} {
+        set lower_nets [linsert $lower_nets 0 $bias]
+    }
+    set lower_rails [rail_bundle $lower_nets [expr {$low - [style rail_gap]}]]
     set low [lindex [rails_span $lower_rails] 0]
     set cascode_edge [expr {$low - [style rail_gap] - [dict get $cascode reach]}]
 

@@ -9,4 +9,5 @@ set lde_groups [dict create \
     sense_comparator {pair 16 latch_p 4 latch_n 4} \
     cim_array        {compute 40 reference 44} \
     cim_array_trim   {compute 16 reference 20} \
+    cascode_bias     {} \
 ]

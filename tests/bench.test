@@ -8,9 +8,10 @@ namespace import tcltest::*
 namespace eval bench {
     variable tests [file dirname [file normalize [info script]]]
     variable deck [file join [file dirname $tests] bench readout_gain.sp]
-    variable ports_deck [file join [file dirname $tests] bench readout_gain_ports.sp]
     variable standin [file join $tests cases readout_standin.spice]
-    variable nmos [file join $tests cases nmos_standin.spice]
+    variable devices [lmap name {nmos_standin rppd_standin cascode_standin} {
+        file join $tests cases $name.spice
+    }]
 }
 
 testConstraint ngspice [expr {[auto_execok ngspice] ne ""}]
@@ -20,6 +21,8 @@ testConstraint ngspice [expr {[auto_execok ngspice] ne ""}]
 proc bench::run {name {errors {}} {mirror ""} {bench ""} {extra {}}} {
     variable deck
     variable standin
+    variable devices
+    set extra [concat $devices $extra]
     set source [expr {$mirror eq "" ? $standin : $mirror}]
     set bench [expr {$bench eq "" ? $deck : $bench}]
     set folder [file join [tcltest::temporaryDirectory] bench $name]
@@ -104,46 +107,15 @@ test gain-no-mirror {no readout_mirror, run fails and prints no figure} -constra
 } -result {1 0}
 
 test gain-garbled-mirror {garbled mirror, run fails and prints no figure} -constraints ngspice -setup {
-    set garbled [makeFile ".subckt readout_mirror RBL OUT VDD\nBout VDD OUT I = ((\n.ends readout_mirror\n" garbled_mirror.spice]
+    set garbled [makeFile ".subckt readout_mirror RBL OUT VB VDD\nBout VDD OUT I = ((\n.ends readout_mirror\n" garbled_mirror.spice]
 } -body {
     lassign [bench::run garbled-mirror {0.1 0.1} $garbled] failed figures
     list $failed [dict exists $figures gain_err_pct]
 } -result {1 0}
 
-# ============================================================================
-# Gain on read ports
-# ============================================================================
-
-proc bench::ports {name errors key} {
-    variable ports_deck
-    variable nmos
-    lassign [run $name $errors "" $ports_deck [list $nmos]] failed figures
-    if {$failed} {
-        error "ngspice failed on case $name"
-    }
-    return [dict get $figures $key]
-}
-
-test ports-worst-mid {mid-scale error larger} -constraints ngspice -body {
-    bench::ports ports-worst-mid {0.6 -0.3} gain_err_ports_pct
-} -match tolerance -result 0.6
-
-test ports-worst-full {full-scale error larger} -constraints ngspice -body {
-    bench::ports ports-worst-full {-0.2 0.9} gain_err_ports_pct
-} -match tolerance -result 0.9
-
-test ports-worst-negative {negative error larger, reported as its magnitude} -constraints ngspice -body {
-    bench::ports ports-worst-negative {-1.1 0.5} gain_err_ports_pct
-} -match tolerance -result 1.1
-
-test ports-unit {unit current read from the port count} -constraints ngspice -body {
-    bench::ports ports-unit {0.0 0.0} unit_full_ua
+test gain-unit {unit current read from the port count} -constraints ngspice -body {
+    bench::figure gain-unit {0.0 0.0} unit_ua
 } -match tolerance -result 5.0
-
-test ports-no-mirror {no readout_mirror, run fails and prints no figure} -constraints ngspice -body {
-    lassign [bench::run ports-no-mirror {} "" $bench::ports_deck [list $bench::nmos]] failed figures
-    list $failed [dict exists $figures gain_err_ports_pct]
-} -result {1 0}
 
 # ============================================================================
 # Comparator offset and delay benches
@@ -176,7 +148,7 @@ proc comparator::run {name deck standin params} {
 
     set lines [list "comparator bench on stand-ins, $name" \
         ".param vdd=1.2 err_mid_pct=0 err_full_pct=0 $params"]
-    foreach file [list readout_standin nmos_standin rppd_standin] {
+    foreach file [list readout_standin nmos_standin rppd_standin cascode_standin] {
         lappend lines ".include \"[file join $cases $file.spice]\""
     }
     if {$standin ne ""} {

@@ -70,6 +70,16 @@ test option-uniform-garbled {uniform flag that is no boolean} -body {
     venda::finger_array -uniform 2x -pattern DAD -group g -nets {A {gate G drain D source S}}
 } -returnCodes error -match glob -result "*-uniform must be 0 or 1*"
 
+test option-cascode-gate-taken {cascode gate on the output net} -body {
+    venda::current_mirror -ratio {8 2} -w 8.0 -l 3.0 -cascode {12.0 0.6 2} \
+        -cascode_gate OUT -input RBL -output OUT -supply VDD -group g
+} -returnCodes error -match glob -result "*cascode gate OUT is already a net of the mirror*"
+
+test option-cascode-gate-internal {cascode gate on an internal node} -body {
+    venda::current_mirror -ratio {8 2} -w 8.0 -l 3.0 -cascode {12.0 0.6 2} \
+        -cascode_gate YD -input RBL -output OUT -supply VDD -group g
+} -returnCodes error -match glob -result "*cascode gate YD is already a net of the mirror*"
+
 # ============================================================================
 # Unmatched rows
 # ============================================================================
@@ -274,7 +284,7 @@ test readout-all-islands {no island outside the two rows} -body {
 
 test readout-pitch {one pitch in each row} -body {
     list [support::pitches $mirror_row] [support::pitches $cascode_row]
-} -result {5220 1820}
+} -result {4220 1820}
 
 test readout-sa-sb {SA equals SB on every island} -body {
     lsort -unique [lmap island $islands {list [dict get $island sa] [dict get $island sb]}]
@@ -290,7 +300,7 @@ test readout-ports {ports labelled on Metal2} -body {
         if {[lindex $label 0] ne "metal2"} continue
         lindex $label 3
     }]
-} -result {OUT RBL VDD}
+} -result {OUT RBL VB VDD}
 
 test readout-gds {GDS written} -body {
     expr {[file size [file join $folder build gds readout_mirror.gds]] > 1000}

@@ -5,3 +5,7 @@
 .subckt rppd 1 2 bn w=1u l=1u
 Rbody 1 2 20k
 .ends rppd
+
+* The kit's resistor corners set the sheet resistance, which the benches
+* read to allow a crossing run.
+.param rsh_rppd = 260

@@ -15,17 +15,19 @@ The cells signed off so far are listed below.
 
 | Cell | Function | Drawn as |
 |---|---|---|
-| readout_mirror | 4:1 cascoded PMOS read-out mirror of the column, ports RBL, OUT, VDD | mirror row 8:2 of W 4 um, L 4 um islands, cascode row 16:4 of W 12 um, L 0.6 um islands, two dummies at each end of each row |
+| readout_mirror | 4:1 wide-swing cascoded PMOS read-out mirror of the column, ports RBL, OUT, VB, VDD | mirror row 8:2 of W 8 um, L 3 um islands with gates on RBL, cascode row 16:4 of W 12 um, L 0.6 um islands with gates on VB, two dummies at each end of each row |
+| cascode_bias | bias VB of the read-out cascodes, ports VDD, VB, VSS | diode-connected PMOS W 1 um, L 8 um over an rppd resistor of 24 segments (about 200 kohm) with dummy ends, PMOS decoupling capacitor |
 | mirror_1to4 | 1:4 PMOS library mirror, ports IN, OUT, VDD | 2:8 of W 4 um, L 2 um islands, two dummies at each end |
 | sense_comparator | PMOS-input StrongARM comparator with a NOR hold latch, ports INP, INN, CLK, DOUT, VDD, VSS | input pair of 8 + 8 W 16 um, L 0.55 um islands (ABBA four times), latch pairs of 2 + 2 W 8 um islands, switch rows, two dummies at each end of each matched row |
 | cim_array | compute and reference columns of 16 data rows, 4 pedestal rows, the half cell and edge rows, with row drivers and the write driver | 8T bit cells and replicas whose read ports are upright W 0.4 um, L 4 um islands, one stack per device and column, closed by the edge rows |
 | cim_array_trim | the same array with 4 data rows, for the write-and-read test | as cim_array |
 
-Every cascode gate of the read-out mirror sits on RBL. The wide, short
-cascodes run in weak inversion, so they hold the drains of the diode and
-output devices at the same voltage without lowering RBL, and the output
-conductance of the mirror row drops out of the ratio. The gain figures and
-the design choice are given in `doc/readout_gain.rst`.
+The cascode gates of the read-out mirror sit on VB from `cascode_bias`,
+and the diode-side cascodes drain into RBL. The cascodes hold the drains of
+the diode and output devices at the same voltage, so the output
+conductance of the mirror row drops out of the ratio, and only the mirror
+row's gates load the bitline. The gain figures, the bias and the earlier
+designs are given in `doc/readout_gain.rst`.
 
 The comparator evaluates while CLK is high and holds DOUT through the reset
 phase, with DOUT = 1 when INP is above INN. Its offset, delay and the
@@ -35,6 +37,12 @@ The array's rows, drivers, read currents and write check are given in
 `doc/array.rst`. Its schematics are written by `tools/array_netlist.tcl`
 from the hand-written cells in `netlist/cim_leaf.spice`.
 
+The decision time of a schematic column built from these cells was
+studied at ss_hot before the column exists, and the study is given in
+`doc/decision_study.rst`. Its decks are written by
+`bench/study/decision_study.tcl` and run with
+`signoff sim bench/study/decision_study.toml BENCH --corner ss_hot --schematic`.
+
 ## 2 Library
 
 The generators live in `lib/` as the Tcl package `venda`, which Magic loads
@@ -43,7 +51,8 @@ after the kit's magicrc. The procedures are listed below.
 | Procedure | Draws |
 |---|---|
 | finger_array | a row of islands from a role pattern such as `DDAABAAAABAADD`, with rails on Metal2 below the row, a tie ring and, for PMOS, the n-well |
-| current_mirror | an m:n mirror in the split-finger construction, both devices centred on the row, with an optional cascode row below a second rail bundle |
+| current_mirror | an m:n mirror in the split-finger construction, both devices centred on the row, with an optional cascode row below a second rail bundle, its gates on the input or on a bias net of their own |
+| rppd_array | a row of straight rppd segments with dummy ends, the segments of each role joined in series |
 | diff_pair | two matched devices in one common-centroid row, the unit ABBA repeated with dummies at both ends, every source on one tail rail and every drain facing the row end |
 | guard_ring | an n+ well tie ring (PMOS) or a p+ substrate ring (NMOS) |
 | mirror_pattern | the symmetric role pattern of an m:n mirror |
@@ -94,7 +103,7 @@ The repository is laid out as follows.
 | `lib/` | generator library |
 | `cells/` | generator scripts of the signed-off cells |
 | `netlist/` | schematics for LVS and benches, written apart from the layout generators (the array netlists by `tools/array_netlist.tcl`) |
-| `bench/` | ngspice decks of the specification's benches |
+| `bench/` | ngspice decks of the specification's benches, and in `bench/study/` the generated decks of the decision-time study |
 | `signoff/` | sign-off configuration, locked limits, pending list |
 | `tools/` | layout reader, layout check of matched groups, array netlist writer, antenna marker count, coupling balance of mirror net pairs |
 | `tests/` | tcltest files, own cases in `tests/cases/`, fault patches in `tests/faults/` |
