@@ -318,7 +318,7 @@ proc venda::enclose {type supply boxes matched_gates bundles} {
         lassign [dict get $rails $supply] supply_bottom supply_top
         lappend taps [expr {($supply_bottom + $supply_top) / 2}]
     }
-    set ring [guard_ring $type $ring_outer [list $rails_low $rails_high] $taps]
+    set ring [guard_ring $type $ring_outer [list [list $rails_low $rails_high]] $taps]
     if {$type eq "pmos"} {
         paint_box nwell {*}$well
     }

@@ -4,10 +4,11 @@
 
 namespace eval venda {}
 
-# The sides that the rails cross carry no contacts over the rail span,
-# because Magic cannot stack a via on a diffusion contact. The supply
-# rails are tied to the ring by a via on each side.
-proc venda::guard_ring {type outer keepout supply_taps} {
+# The sides that the rails cross carry no contacts over the rail spans
+# given in keepouts, a list of {low high}, because Magic cannot stack a via
+# on a diffusion contact. The supply rails are tied to the ring by a via on
+# each side.
+proc venda::guard_ring {type outer keepouts supply_taps} {
     if {$type eq "pmos"} {
         set tie nsd
         set tie_cont nsc
@@ -18,7 +19,6 @@ proc venda::guard_ring {type outer keepout supply_taps} {
         error "guard_ring: type must be pmos or nmos, not $type"
     }
     lassign $outer x1 y1 x2 y2
-    lassign $keepout keep_low keep_high
     set width [style ring_width]
     set inset [style ring_cont_inset]
     set cont  [rule cont_size]
@@ -43,9 +43,14 @@ proc venda::guard_ring {type outer keepout supply_taps} {
     set cy2 [expr {$iy2 + $width - $inset}]
     paint_box $tie_cont [expr {$ix1 + $clear}] $cy1 [expr {$ix2 - $clear}] [expr {$cy1 + $cont}]
     paint_box $tie_cont [expr {$ix1 + $clear}] [expr {$cy2 - $cont}] [expr {$ix2 - $clear}] $cy2
-    set segments [list \
-        [list [expr {$iy1 + $clear}] [expr {$keep_low - $clear}]] \
-        [list [expr {$keep_high + $clear}] [expr {$iy2 - $clear}]]]
+    set segments {}
+    set low [expr {$iy1 + $clear}]
+    foreach keepout [lsort -integer -index 0 $keepouts] {
+        lassign $keepout keep_low keep_high
+        lappend segments [list $low [expr {$keep_low - $clear}]]
+        set low [expr {$keep_high + $clear}]
+    }
+    lappend segments [list $low [expr {$iy2 - $clear}]]
     foreach segment $segments {
         lassign $segment low high
         if {$high - $low < $cont} {

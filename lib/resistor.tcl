@@ -268,22 +268,13 @@ proc venda::rppd_array {args} {
     set high [lindex [rails_span $top_rails] 1]
     set clear [expr {[rppd_rule ring_clearance] + [style ring_width]}]
     set outer [grow [list $x $low [expr {$x + [dict get $plan row_width]}] $high] $clear]
-    lassign $outer x1 y1 x2 y2
+    lassign $outer x1 - x2 -
     set taps {}
     foreach rails [list $bottom_rails $top_rails] {
         lassign [dict get $rails [dict get $plan bulk]] rail_bottom rail_top
         lappend taps [expr {($rail_bottom + $rail_top) / 2}]
     }
-    set ring [guard_ring nmos $outer [list $low $high] $taps]
-
-    # ring contacts on the sides between the bundles
-    set contact_low  [expr {[lindex [rails_span $bottom_rails] 1] + [style ring_corner_clear]}]
-    set contact_high [expr {[lindex [rails_span $top_rails] 0] - [style ring_corner_clear]}]
-    set contact_x1 [expr {$x1 + [style ring_cont_inset]}]
-    set contact_x2 [expr {$x2 - [style ring_cont_inset] - $cont}]
-    foreach contact_x [list $contact_x1 $contact_x2] {
-        paint_box psc $contact_x $contact_low [expr {$contact_x + $cont}] $contact_high
-    }
+    set ring [guard_ring nmos $outer [list [rails_span $bottom_rails] [rails_span $top_rails]] $taps]
 
     # rails across the ring, join tracks between their end vias
     set half [expr {[style via_box] / 2 + [rule m2_via1_endcap]}]
