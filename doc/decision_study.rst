@@ -243,7 +243,7 @@ The findings of the study are the following.
 
 Other corners, the comparator in place of the 0.5 pF loads, and the
 extracted read-out were not run. The burst decks were sampled at t_ped of
-100 ns only, and their sigmas (0.459 mV and 0.417 mV) agree with the
+100 ns only, and their sigmas (0.459 mV and 0.417 mV, run T1) agree with the
 settled decks of the same final states. The energy per decision was not
 measured.
 
