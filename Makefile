@@ -4,7 +4,7 @@
 
 MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC   := magic -dnull -noconsole -rcfile $(MAGICRC)
-CELLS   := readout_mirror mirror_1to4 sense_comparator cim_array cim_array_trim cascode_bias
+CELLS   := readout_mirror mirror_1to4 sense_comparator cim_array cim_array_trim cascode_bias load_pair
 CONFIG  := signoff/cim_column.toml
 
 .PHONY: all cells test lde signoff antenna clean

@@ -4,8 +4,6 @@ readout_gain: read-out mirror gain error on read ports at the column's currents
 * ----------------------------------------------------------------------------
 
 .param vsupply = {vdd}
-.param rl_w    = 1u
-.param rl_l    = 51u
 
 * The crossing with wcs resistors is run at ff_cold with --at rsh_rppd=286,
 * which signoff accepts only for a parameter that the deck uses.
@@ -25,7 +23,7 @@ XDATA   VSS_MID WL VSS VSS sg13_lv_nmos w=0.4u l=4u ng=1
 Vdd VDD 0 {vsupply}
 xbias VDD VB 0 cascode_bias
 
-* mid-scale, 8 data rows and 4 pedestal rows
+* mid scale, 8 data rows and 4 pedestal rows
 xmid RBLM_TOP OUTM VB VDD readout_mirror
 Vinm RBLM_TOP RBLM 0
 XPM1 RBLM VDD 0 read_port
@@ -41,7 +39,6 @@ XPM10 RBLM VDD 0 read_port
 XPM11 RBLM VDD 0 read_port
 XPM12 RBLM VDD 0 read_port
 Vsensem OUTM LOADM 0
-XRLM LOADM 0 0 rppd w={rl_w} l={rl_l}
 
 * full scale, 16 data rows and 4 pedestal rows
 xfull RBLF_TOP OUTF VB VDD readout_mirror
@@ -67,14 +64,16 @@ XPF18 RBLF VDD 0 read_port
 XPF19 RBLF VDD 0 read_port
 XPF20 RBLF VDD 0 read_port
 Vsensef OUTF LOADF 0
-XRLF LOADF 0 0 rppd w={rl_w} l={rl_l}
+
+* mid scale on the compute-side load, full scale on the reference side
+xload LOADM LOADF 0 load_pair
 
 .control
 op
 
 * errors, signed and worst
-let err_mid  = 100 * (4 * i(Vsensem) / i(Vinm) - 1)
-let err_full = 100 * (4 * i(Vsensef) / i(Vinf) - 1)
+let err_mid  = 100 * (2 * i(Vsensem) / i(Vinm) - 1)
+let err_full = 100 * (2 * i(Vsensef) / i(Vinf) - 1)
 let worst    = abs(err_mid)
 if abs(err_full) gt worst
   let worst = abs(err_full)

@@ -9,13 +9,13 @@ package require venda
 # Sizes in um
 # ============================================================================
 
-set diode_w       1.0
+set diode_w       10.0
 set diode_l       8.0
 set decap_w       10.0
 set decap_l       10.0
-set load_w        0.5
-set load_l        16.0
-set load_segments 24
+set load_w        1.0
+set load_l        13.0
+set load_segments 6
 
 # spacing in nm
 set row_gap     1000
@@ -24,7 +24,7 @@ set channel_gap 1000
 venda::cell_begin cascode_bias
 
 # ============================================================================
-# Load resistor, VB to VSS, about 200 kohm
+# Load resistor, VB to VSS, about 20 kohm
 # ============================================================================
 
 set load [venda::rppd_array -w $load_w -l $load_l \
@@ -41,7 +41,7 @@ set channel_width [expr {3 * $pitch - [venda::style track_space]}]
 set channel_left  [expr {$load_x2 + $channel_gap}]
 set rows_left     [expr {$channel_left + $channel_width + $channel_gap}]
 
-# The decoupling device is inverted, because VB sits 0.84 V to 0.90 V
+# The decoupling device is inverted, because VB sits 0.85 V to 0.93 V
 # below its source, drain and well on VDD.
 set rows [list \
     decap [list venda::finger_array -type pmos -w $decap_w -l $decap_l \

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# readout_mirror.tcl    Wide-swing cascoded read-out mirror 4:1, drawn 8:2
+# readout_mirror.tcl    Wide-swing cascoded read-out mirror 2:1, drawn 8:4
 # ----------------------------------------------------------------------------
 
 lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
@@ -7,7 +7,7 @@ package require venda
 
 venda::cell_begin readout_mirror
 
-set geometry [venda::current_mirror -type pmos -ratio {8 2} -w 8.0 -l 3.0 \
+set geometry [venda::current_mirror -type pmos -ratio {8 4} -w 8.0 -l 3.0 \
     -cascode {12.0 0.6 2} -cascode_gate VB -internal {XD YD} \
     -input RBL -output OUT -supply VDD -group readout]
 

@@ -49,6 +49,7 @@ proc venda::rppd_defaults {} {
         -dummy   "" \
         -rails   {} \
         -origin  {0 0} \
+        -group   "" \
     ]
 }
 
@@ -148,7 +149,7 @@ proc venda::rppd_plan {options} {
     set head [expr {[rppd_rule cont_body_space] + [rule cont_size] + [rule cont_poly_enc]}]
     set pitch [expr {$width + $space}]
     return [dict create pattern $pattern width $width length $length \
-        pitch $pitch head $head count $count bulk $opt(-bulk) \
+        pitch $pitch head $head count $count bulk $opt(-bulk) group $opt(-group) \
         ends $ends joins $joins bundles $bundles \
         row_width [expr {($count - 1) * $pitch + $width}]]
 }
@@ -182,7 +183,9 @@ proc venda::extblock_hint {box} {
 # -nets gives each role its two terminal nets, the first at the bottom end
 # of its leftmost segment. Dummy segments have both ends on -dummy, the
 # bulk net by default, and the tie ring around the row is on -bulk. Rails
-# follow the order of -rails, then first use from the left.
+# follow the order of -rails, then first use from the left. With -group
+# every segment, dummies included, carries a group and a role label at the
+# centre of its body for the layout check.
 proc venda::rppd_array {args} {
     set options [parse_options rppd_array [rppd_defaults] $args]
     set plan [rppd_plan $options]
@@ -247,8 +250,14 @@ proc venda::rppd_array {args} {
             paint_box metal1 [expr {$left + $pad_x}] [expr {min($inner, $outer)}] \
                 [expr {$right - $pad_x}] [expr {max($inner, $outer)}]
         }
-        lappend segments [dict create index $index role [string index [dict get $plan pattern] $index] \
-            x $left]
+        # labels for the layout check, dummies included
+        set role [string index [dict get $plan pattern] $index]
+        if {[dict get $plan group] ne ""} {
+            set mark_y [expr {$y + $length / (2 * $grid) * $grid}]
+            mark "group=[dict get $plan group]" $centre $mark_y
+            mark "role=$role" $centre $mark_y
+        }
+        lappend segments [dict create index $index role $role x $left]
     }
 
     # bridges between neighbours

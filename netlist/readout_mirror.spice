@@ -1,5 +1,5 @@
 * ----------------------------------------------------------------------------
-* readout_mirror.spice    Wide-swing cascoded read-out mirror 4:1, drawn 8:2
+* readout_mirror.spice    Wide-swing cascoded read-out mirror 2:1, drawn 8:4
 * ----------------------------------------------------------------------------
 
 .subckt readout_mirror RBL OUT VB VDD
@@ -17,6 +17,8 @@ XA8 XD RBL VDD VDD sg13_lv_pmos w=8u l=3u ng=1
 * mirror row, output side
 XB1 YD RBL VDD VDD sg13_lv_pmos w=8u l=3u ng=1
 XB2 YD RBL VDD VDD sg13_lv_pmos w=8u l=3u ng=1
+XB3 YD RBL VDD VDD sg13_lv_pmos w=8u l=3u ng=1
+XB4 YD RBL VDD VDD sg13_lv_pmos w=8u l=3u ng=1
 
 * cascode row, diode side
 XC1 RBL VB XD VDD sg13_lv_pmos w=12u l=0.6u ng=1
@@ -41,5 +43,9 @@ XE1 OUT VB YD VDD sg13_lv_pmos w=12u l=0.6u ng=1
 XE2 OUT VB YD VDD sg13_lv_pmos w=12u l=0.6u ng=1
 XE3 OUT VB YD VDD sg13_lv_pmos w=12u l=0.6u ng=1
 XE4 OUT VB YD VDD sg13_lv_pmos w=12u l=0.6u ng=1
+XE5 OUT VB YD VDD sg13_lv_pmos w=12u l=0.6u ng=1
+XE6 OUT VB YD VDD sg13_lv_pmos w=12u l=0.6u ng=1
+XE7 OUT VB YD VDD sg13_lv_pmos w=12u l=0.6u ng=1
+XE8 OUT VB YD VDD sg13_lv_pmos w=12u l=0.6u ng=1
 
 .ends readout_mirror

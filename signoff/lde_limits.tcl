@@ -9,4 +9,5 @@ set lde_limits [dict create \
     neighbour_space_spread    0.000 \
     dummies_per_end_min       1     \
     pmos_well_edge_min        3.000 \
+    resistor_size_spread_max  0.000 \
 ]

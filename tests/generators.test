@@ -270,13 +270,13 @@ set islands [support::islands $layout pmos]
 set mirror_row [support::row $islands readout]
 set cascode_row [support::row $islands readout_cascode]
 
-test readout-islands {8:2 mirror row, two dummies at each end} -body {
+test readout-islands {8:4 mirror row, two dummies at each end} -body {
     support::roles $mirror_row
-} -result DDAABAAAABAADD
+} -result DDABAABAABAABADD
 
-test readout-cascode-islands {16:4 cascode row, two dummies at each end} -body {
+test readout-cascode-islands {16:8 cascode row, two dummies at each end} -body {
     support::roles $cascode_row
-} -result DDAABAAAABAAAABAAAABAADD
+} -result DDABAABAABAABAABAABAABAABADD
 
 test readout-all-islands {no island outside the two rows} -body {
     expr {[llength $islands] - [llength $mirror_row] - [llength $cascode_row]}
@@ -304,6 +304,45 @@ test readout-ports {ports labelled on Metal2} -body {
 
 test readout-gds {GDS written} -body {
     expr {[file size [file join $folder build gds readout_mirror.gds]] > 1000}
+} -result 1
+
+# ============================================================================
+# Load pair
+# ============================================================================
+
+set folder [support::generate [file join $support::root cells load_pair.tcl]]
+set layout [magfile::read [file join $folder build mag load_pair.mag]]
+set bodies [lsort -integer -index 0 [magfile::layer_rects $layout ppolyres]]
+
+test load-bodies {six bodies of W 4.2 um and L 52 um} -body {
+    list [llength $bodies] [lsort -unique [lmap body $bodies {
+        lassign $body x1 y1 x2 y2
+        list [expr {$x2 - $x1}] [expr {$y2 - $y1}]
+    }]]
+} -result {6 {{4200 52000}}}
+
+test load-roles {D A B B A D with group labels} -body {
+    lmap body $bodies {
+        set texts {}
+        foreach label [dict get $layout labels] {
+            lassign $label layer x y text
+            if {[regexp {^(group|role)=} $text] && [magfile::inside [list $x $y] $body]} {
+                lappend texts $text
+            }
+        }
+        join [lsort $texts] " "
+    }
+} -result {{group=load role=D} {group=load role=A} {group=load role=B} {group=load role=B} {group=load role=A} {group=load role=D}}
+
+test load-ports {ports labelled on Metal2} -body {
+    lsort [lmap label [dict get $layout labels] {
+        if {[lindex $label 0] ne "metal2"} continue
+        lindex $label 3
+    }]
+} -result {VM VR VSS}
+
+test load-gds {GDS written} -body {
+    expr {[file size [file join $folder build gds load_pair.gds]] > 1000}
 } -result 1
 
 # ============================================================================

@@ -268,4 +268,52 @@ test pair-no-marks {no group or role labels on the segments} -body {
     }]
 } -result 0
 
+# ============================================================================
+# Labelled pair read back
+# ============================================================================
+
+set script [makeFile [string map [list @LIB@ [list [file join $support::root lib]]] {
+lappend auto_path @LIB@
+package require venda
+venda::cell_begin rppd_marked
+set pair [venda::rppd_array -w 1.0 -l 6.0 -pattern DABBAD -nets {A {P1 N1} B {P2 N2}} -group load]
+venda::cell_end rppd_marked
+quit -noprompt
+}] rppd_marked.tcl]
+set marked_folder [support::generate $script]
+set marked [magfile::read [file join $marked_folder build mag rppd_marked.mag]]
+set marked_bodies [lsort -integer -index 0 [magfile::layer_rects $marked ppolyres]]
+
+# Label texts inside each body, left to right.
+proc body_marks {layout bodies} {
+    lmap body $bodies {
+        set texts {}
+        foreach label [dict get $layout labels] {
+            lassign $label layer x y text
+            if {[regexp {^(group|role)=} $text] && [magfile::inside [list $x $y] $body]} {
+                lappend texts $text
+            }
+        }
+        lsort $texts
+    }
+}
+
+test marked-roles {group and role on every body, dummies included} -body {
+    body_marks $marked $marked_bodies
+} -result {{group=load role=D} {group=load role=A} {group=load role=B} {group=load role=B} {group=load role=A} {group=load role=D}}
+
+test marked-centre {marks at the centre of each body} -body {
+    set offsets {}
+    foreach body $marked_bodies {
+        lassign $body x1 y1 x2 y2
+        foreach label [dict get $marked labels] {
+            lassign $label layer x y text
+            if {[string match role=* $text] && [magfile::inside [list $x $y] $body]} {
+                lappend offsets [list [expr {2 * $x - $x1 - $x2}] [expr {2 * $y - $y1 - $y2}]]
+            }
+        }
+    }
+    lsort -unique $offsets
+} -result {{0 0}}
+
 cleanupTests

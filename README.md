@@ -15,15 +15,17 @@ The cells signed off so far are listed below.
 
 | Cell | Function | Drawn as |
 |---|---|---|
-| readout_mirror | 4:1 wide-swing cascoded PMOS read-out mirror of the column, ports RBL, OUT, VB, VDD | mirror row 8:2 of W 8 um, L 3 um islands with gates on RBL, cascode row 16:4 of W 12 um, L 0.6 um islands with gates on VB, two dummies at each end of each row |
-| cascode_bias | bias VB of the read-out cascodes, ports VDD, VB, VSS | diode-connected PMOS W 1 um, L 8 um over an rppd resistor of 24 segments (about 200 kohm) with dummy ends, PMOS decoupling capacitor |
+| readout_mirror | 2:1 wide-swing cascoded PMOS read-out mirror of the column, ports RBL, OUT, VB, VDD | mirror row 8:4 of W 8 um, L 3 um islands with gates on RBL, cascode row 16:8 of W 12 um, L 0.6 um islands with gates on VB, two dummies at each end of each row |
+| cascode_bias | bias VB of the read-out cascodes, ports VDD, VB, VSS | diode-connected PMOS W 10 um, L 8 um over an rppd resistor of 6 segments of W 1 um, L 13 um (about 20 kohm) with dummy ends, PMOS decoupling capacitor |
+| load_pair | matched load resistors R_L of the read-out, VM and VR to VSS, ports VM, VR, VSS | one rppd row D A B B A D of W 4.2 um, L 52 um segments, each load two segments in series (about 6.5 kohm at tt) |
 | mirror_1to4 | 1:4 PMOS library mirror, ports IN, OUT, VDD | 2:8 of W 4 um, L 2 um islands, two dummies at each end |
 | sense_comparator | PMOS-input StrongARM comparator with a NOR hold latch, ports INP, INN, CLK, DOUT, VDD, VSS | input pair of 8 + 8 W 16 um, L 0.55 um islands (ABBA four times), latch pairs of 2 + 2 W 8 um islands, switch rows, two dummies at each end of each matched row |
 | cim_array | compute and reference columns of 16 data rows, 4 pedestal rows, the half cell and edge rows, with row drivers and the write driver | 8T bit cells and replicas whose read ports are upright W 0.4 um, L 4 um islands, one stack per device and column, closed by the edge rows |
 | cim_array_trim | the same array with 4 data rows, for the write-and-read test | as cim_array |
 
 The cascode gates of the read-out mirror sit on VB from `cascode_bias`,
-and the diode-side cascodes drain into RBL. The cascodes hold the drains of
+the output drives one resistor of `load_pair`, and the diode-side cascodes
+drain into RBL. The cascodes hold the drains of
 the diode and output devices at the same voltage, so the output
 conductance of the mirror row drops out of the ratio, and only the mirror
 row's gates load the bitline. The gain figures, the bias and the earlier
@@ -52,7 +54,7 @@ after the kit's magicrc. The procedures are listed below.
 |---|---|
 | finger_array | a row of islands from a role pattern such as `DDAABAAAABAADD`, with rails on Metal2 below the row, a tie ring and, for PMOS, the n-well |
 | current_mirror | an m:n mirror in the split-finger construction, both devices centred on the row, with an optional cascode row below a second rail bundle, its gates on the input or on a bias net of their own |
-| rppd_array | a row of straight rppd segments with dummy ends, the segments of each role joined in series |
+| rppd_array | a row of straight rppd segments with dummy ends, the segments of each role joined in series, with group and role labels on every segment when given a group |
 | diff_pair | two matched devices in one common-centroid row, the unit ABBA repeated with dummies at both ends, every source on one tail rail and every drain facing the row end |
 | guard_ring | an n+ well tie ring (PMOS) or a p+ substrate ring (NMOS) |
 | mirror_pattern | the symmetric role pattern of an m:n mirror |
@@ -68,7 +70,9 @@ Every island of a matched row, dummies included, carries a `group=` and a
 `role=` label on the comment layer at its gate, which reach neither GDS nor
 the extracted netlist. Dummies take the role `D`. The layout check reads
 these labels and the list of expected groups in `signoff/lde_groups.tcl`,
-which gives every generated cell an entry.
+which gives every generated cell an entry. The segments of a matched
+resistor row, such as `load_pair`, carry the same labels at the centre of
+each body.
 
 With `-uniform 1` every strap of a `finger_array` row runs past the farthest
 rail, so all straps have one length and cross the same rails, and
