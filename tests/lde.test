@@ -62,6 +62,38 @@ proc lde_test::rows {lines} {
     return $result
 }
 
+# Resistor lines of a run as role, body corner, W, L, dummies and spacing.
+proc lde_test::segments {lines} {
+    set result {}
+    foreach line $lines {
+        if {[regexp {^\S+\s+([A-Z])\s+(\([^)]*\))\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)$} $line \
+                -> role body w l dummies before after]} {
+            lappend result [list $role $body $w $l $dummies $before $after]
+        }
+    }
+    return $result
+}
+
+# A copy of the check whose limits file is changed by a script, which gets
+# the file's text and returns the new text. Returns the copied check.
+proc lde_test::bare_copy {name edit} {
+    variable scratch
+    variable root
+    set bare [file join $scratch $name]
+    file delete -force $bare
+    file mkdir [file join $bare tools] [file join $bare signoff]
+    foreach file {lde_check.tcl magfile.tcl} {
+        file copy [file join $root tools $file] [file join $bare tools]
+    }
+    set channel [open [file join $root signoff lde_limits.tcl] r]
+    set text [read $channel]
+    close $channel
+    set channel [open [file join $bare signoff lde_limits.tcl] w]
+    puts -nonewline $channel [apply [list text $edit] $text]
+    close $channel
+    return [file join $bare tools lde_check.tcl]
+}
+
 # Runs a generator script with Magic in a folder of the test's own.
 proc lde_test::generate {script} {
     variable scratch
@@ -306,5 +338,126 @@ test mirror-sa {SA of mirror_1to4 matches the drawn pitch} -body {
     list $status [llength $rows] $expected [lsort -unique [lmap row $rows {lindex $row 2}]] \
         [lsort -unique [lmap row $rows {lindex $row 3}]] [lindex $lines end]
 } -result {0 10 0.400 0.400 0.400 {violations = 0}}
+
+# ============================================================================
+# Resistor rows
+# ============================================================================
+
+test res-clean {rppd row D A B D, W 1.000 um, L 4.000 um, 0.500 um apart, passes} -body {
+    lde_test::verdict lde_res_clean
+} -result {0 {{violations = 0}}}
+
+test res-clean-table {clean resistor row measured as drawn, one line per segment} -body {
+    lassign [lde_test::run $lde_test::script $lde_test::groups [file join $lde_test::cases lde_res_clean.mag]] status lines
+    lde_test::segments $lines
+} -result {{D {(0.000, 0.000)} 1.000 4.000 1/1 - 0.500} {A {(1.500, 0.000)} 1.000 4.000 1/1 0.500 0.500} {B {(3.000, 0.000)} 1.000 4.000 1/1 0.500 0.500} {D {(4.500, 0.000)} 1.000 4.000 1/1 0.500 -}}
+
+# Without its dummy, the end segment also has no poly beside it.
+test res-dummy-left {A B D, no dummy segment at the left end} -body {
+    lde_test::verdict lde_res_dummy_left
+} -result {0 {{violation: group g, row at y 0.000 um: 0 dummy segments at the left end, at least 1} {violation: group g role A at (1.500, 0.000): no poly beside it on the left} {violations = 2}}}
+
+test res-dummy-right {D A B, no dummy segment at the right end} -body {
+    lde_test::verdict lde_res_dummy_right
+} -result {0 {{violation: group g, row at y 0.000 um: 0 dummy segments at the right end, at least 1} {violation: group g role B at (3.000, 0.000): no poly beside it on the right} {violations = 2}}}
+
+test res-space-first {0.505 um left of segment A, 0.500 um elsewhere} -body {
+    lde_test::verdict lde_res_space_first
+} -result {0 {{violation: group g: poly spacing beside its segments ranges from 0.500 to 0.505 um} {violations = 1}}}
+
+test res-space-last {0.505 um right of segment B, 0.500 um elsewhere} -body {
+    lde_test::verdict lde_res_space_last
+} -result {0 {{violation: group g: poly spacing beside its segments ranges from 0.500 to 0.505 um} {violations = 1}}}
+
+test res-length-first {segment A with L 4.005 um} -body {
+    lde_test::verdict lde_res_length_first
+} -result {0 {{violation: group g: segment L ranges from 4.000 to 4.005 um} {violations = 1}}}
+
+test res-length-last {segment B with L 4.005 um} -body {
+    lde_test::verdict lde_res_length_last
+} -result {0 {{violation: group g: segment L ranges from 4.000 to 4.005 um} {violations = 1}}}
+
+test res-width-first {segment A with W 1.005 um, spacing kept} -body {
+    lde_test::verdict lde_res_width_first
+} -result {0 {{violation: group g: segment W ranges from 1.000 to 1.005 um} {violations = 1}}}
+
+test res-width-last {segment B with W 1.005 um, spacing kept} -body {
+    lde_test::verdict lde_res_width_last
+} -result {0 {{violation: group g: segment W ranges from 1.000 to 1.005 um} {violations = 1}}}
+
+test res-label-off {D A C B D, C labelled on plain poly} -body {
+    lde_test::verdict lde_res_off
+} -result {0 {{violation: label of group g role C at (3.500, 2.000) lies on no extracted rppd} {violations = 1}}}
+
+test res-label-rsil {D A C B D, C labelled on an rsil body} -body {
+    lde_test::verdict lde_res_rsil
+} -result {0 {{violation: label of group g role C at (3.500, 2.000) lies on no extracted rppd} {violations = 1}}}
+
+test res-unlabelled {D A X B D, rppd X in the group's area without labels} -body {
+    lde_test::verdict lde_res_unlabelled
+} -result {0 {{violation: resistor rppd at (3.000, 0.000) in the area of group g has no labels} {violations = 1}}}
+
+test res-one-head {D A B C D, segment A with a head at one end only} -body {
+    lde_test::verdict lde_res_one_head
+} -result {0 {{violation: segment of group g role A at (1.500, 0.000) has no poly heads at exactly two opposite ends} {violations = 1}}}
+
+test res-mixed {group g on a transistor row and on two rppd segments} -body {
+    lde_test::verdict lde_res_mixed
+} -result {0 {{violation: group g has labels on transistors and on resistors, its resistors are not measured} {violations = 1}}}
+
+test res-horizontal {D A B D stacked upwards, current along x, passes} -body {
+    lde_test::verdict lde_res_horizontal
+} -result {0 {{violations = 0}}}
+
+test res-horizontal-table {W across and L along x, spacing taken along y} -body {
+    lassign [lde_test::run $lde_test::script $lde_test::groups [file join $lde_test::cases lde_res_horizontal.mag]] status lines
+    lde_test::segments $lines
+} -result {{D {(0.000, 0.000)} 1.000 4.000 1/1 - 0.500} {A {(0.000, 1.500)} 1.000 4.000 1/1 0.500 0.500} {B {(0.000, 3.000)} 1.000 4.000 1/1 0.500 0.500} {D {(0.000, 4.500)} 1.000 4.000 1/1 0.500 -}}
+
+test res-dummy-top {D A B stacked upwards, no dummy segment at the top end} -body {
+    lde_test::verdict lde_res_dummy_top
+} -result {0 {{violation: group g, row at x 0.000 um: 0 dummy segments at the top end, at least 1} {violation: group g role B at (0.000, 3.000): no poly beside it on the top} {violations = 2}}}
+
+test fail-res-one-member {D A D of rppd segments, a group of one, stops the check} -body {
+    lde_test::verdict lde_res_one_member
+} -result {2 {{lde_check: group g has 1 member, two or more are needed}}}
+
+test fail-res-no-limit {limits file without resistor_size_spread_max stops the check} -body {
+    set script [lde_test::bare_copy bare_no_size {
+        regsub -line {^\s*resistor_size_spread_max.*\n} $text {}
+    }]
+    lde_test::run $script $lde_test::groups [file join $lde_test::cases lde_res_clean.mag]
+} -match glob -result {2 {{lde_check: limits file */bare_no_size/signoff/lde_limits.tcl has no number for resistor_size_spread_max}}}
+
+test fail-res-garbled-limit {resistor_size_spread_max that is not a number stops the check} -body {
+    set script [lde_test::bare_copy bare_garbled_size {
+        regsub -line {^(\s*resistor_size_spread_max\s+)\S+} $text {\1zero}
+    }]
+    lde_test::run $script $lde_test::groups [file join $lde_test::cases lde_res_clean.mag]
+} -match glob -result {2 {{lde_check: limits file */bare_garbled_size/signoff/lde_limits.tcl has no number for resistor_size_spread_max}}}
+
+# ============================================================================
+# Load pair
+# ============================================================================
+
+# The generator draws W 4.2 um, L 52 um and a space of 0.5 um, and every
+# segment of the generated cell must be measured at exactly those values.
+test load-pair {segments of load_pair measured as drawn} -body {
+    set folder [lde_test::generate [file join $lde_test::root cells load_pair.tcl]]
+    lassign [lde_test::run $lde_test::script [file join $lde_test::root signoff lde_groups.tcl] \
+        [file join $folder build mag load_pair.mag]] status lines
+    set rows [lde_test::segments $lines]
+    set spaces {}
+    foreach row $rows {
+        if {[lindex $row 0] ne "D"} {
+            lappend spaces {*}[lrange $row 5 6]
+        }
+    }
+    list $status [join [lmap row $rows {lindex $row 0}] ""] \
+        [lsort -unique [lmap row $rows {lindex $row 2}]] \
+        [lsort -unique [lmap row $rows {lindex $row 3}]] \
+        [lsort -unique [lmap row $rows {lindex $row 4}]] \
+        [lsort -unique $spaces] [lindex $lines end]
+} -result {0 DABBAD 4.200 52.000 1/1 0.500 {violations = 0}}
 
 cleanupTests

@@ -24,9 +24,18 @@ namespace eval lde {
         rmetal1 rmetal2 rmetal3 rmetal4 rmetal5 rmetal6 rmetal7
         via1 via2 via3 via4 via5 via6 mimcap mimcapcontact comment
     }
+    # poly resistors, of which only rppd is matched
+    variable resistor_layers {npolyres ppolyres xpolyres}
+    variable resistor_types {rsil rppd rhigh}
+    variable matched_resistor rppd
+    # poly that ends a resistor body, and all poly for spacing
+    variable head_layers {poly polycont}
+    variable poly_layers {
+        poly polycont npolyres ppolyres xpolyres nmos pmos hvnmos hvpmos
+    }
     variable limit_keys {
         sa_sb_difference_max group_sa_sb_spread_max neighbour_space_spread
-        dummies_per_end_min pmos_well_edge_min
+        dummies_per_end_min pmos_well_edge_min resistor_size_spread_max
     }
 }
 source [file join [file dirname [file normalize [info script]]] magfile.tcl]
@@ -357,6 +366,76 @@ proc lde::neighbour_spaces {island others} {
     return [list $left $right]
 }
 
+# Index of the region that holds a point on one of its rectangles, or "".
+proc lde::region_at {point regions} {
+    set index 0
+    foreach region $regions {
+        if {[magfile::inside $point [dict get $region box]]} {
+            foreach rect [dict get $region rects] {
+                if {[magfile::inside $point $rect]} {
+                    return $index
+                }
+            }
+        }
+        incr index
+    }
+    return ""
+}
+
+# Edges of a resistor body that poly heads meet over some length, as a
+# sorted list of bottom, left, right and top.
+proc lde::head_sides {box heads} {
+    lassign $box x1 y1 x2 y2
+    set sides {}
+    foreach rect $heads {
+        lassign $rect rx1 ry1 rx2 ry2
+        set along_x [expr {$rx1 < $x2 && $rx2 > $x1}]
+        set along_y [expr {$ry1 < $y2 && $ry2 > $y1}]
+        if {$along_x && $ry2 == $y1} {
+            lappend sides bottom
+        } elseif {$along_x && $ry1 == $y2} {
+            lappend sides top
+        } elseif {$along_y && $rx2 == $x1} {
+            lappend sides left
+        } elseif {$along_y && $rx1 == $x2} {
+            lappend sides right
+        }
+    }
+    return [lsort -unique $sides]
+}
+
+# Rows of resistor segments, each the segments of one axis whose spans
+# along the current overlap, in order across the current.
+proc lde::resistor_rows {segments} {
+    set rows {}
+    foreach axis {x y} {
+        set entries [lmap segment $segments {
+            if {[dict get $segment axis] ne $axis} continue
+            list [lindex [dict get $segment span] 0] $segment
+        }]
+        set row {}
+        set reach ""
+        foreach entry [lsort -integer -index 0 $entries] {
+            lassign $entry start segment
+            if {$reach ne "" && $start >= $reach} {
+                lappend rows $row
+                set row {}
+                set reach ""
+            }
+            lappend row $segment
+            set end [lindex [dict get $segment span] 1]
+            set reach [expr {$reach eq "" ? $end : max($reach, $end)}]
+        }
+        if {[llength $row] > 0} {
+            lappend rows $row
+        }
+    }
+    return [lmap row $rows {
+        lsort -command {apply {{a b} {
+            expr {[dict get $a position] - [dict get $b position]}}}} $row
+    }]
+}
+
 # ============================================================================
 # Check
 # ============================================================================
@@ -378,6 +457,11 @@ proc lde::check {path groups_path work} {
     variable gate_layers
     variable pmos_layers
     variable diffusion_layers
+    variable resistor_layers
+    variable resistor_types
+    variable matched_resistor
+    variable head_layers
+    variable poly_layers
 
     set limits [read_limits]
     set cell [file rootname [file tail $path]]
@@ -394,9 +478,23 @@ proc lde::check {path groups_path work} {
     set wells [magfile::layer_rects $layout nwell]
     set pmos_rects [magfile::layer_rects $layout $pmos_layers]
 
-    # devices onto gates
+    # resistor bodies, their heads and all poly
+    set bodies [regions [magfile::layer_rects $layout $resistor_layers]]
+    set heads [magfile::layer_rects $layout $head_layers]
+    set poly [magfile::layer_rects $layout $poly_layers]
+
+    # devices onto gates and bodies
     set owner [dict create]
+    set body_owner [dict create]
     foreach device $devices {
+        if {[dict get $device type] in $resistor_types} {
+            set found [region_at [dict get $device point] $bodies]
+            if {$found eq ""} {
+                error "extracted [dict get $device type] at [place [dict get $device point]] lies on no resistor body"
+            }
+            dict set body_owner $found $device
+            continue
+        }
         set found ""
         set index 0
         foreach gate $gates {
@@ -415,7 +513,7 @@ proc lde::check {path groups_path work} {
         dict set owner $found $device
     }
 
-    # marks onto gates
+    # marks onto gates and bodies
     set violations {}
     set points [dict create]
     foreach label [dict get $layout labels] {
@@ -438,6 +536,9 @@ proc lde::check {path groups_path work} {
     }
     set members {}
     set marked [dict create]
+    set segments {}
+    set marked_bodies [dict create]
+    set strays {}
     dict for {point keys} $points {
         if {![dict exists $keys group] || ![dict exists $keys role]} {
             lappend violations "label at [place $point] has a [lindex [dict keys $keys] 0] but no [expr {[dict exists $keys group] ? "role" : "group"}]"
@@ -452,7 +553,32 @@ proc lde::check {path groups_path work} {
             }
             incr index
         }
-        if {$found eq "" || ![dict exists $owner $found]} {
+        if {$found eq ""} {
+            set body [region_at $point $bodies]
+            set text "label of group [dict get $keys group] role [dict get $keys role] at [place $point]"
+            if {$body eq ""} {
+                # The message depends on what the rest of the group lies on,
+                # so the line is held in place and written after the loop.
+                lappend strays [list [llength $violations] [dict get $keys group] $text]
+                lappend violations ""
+                continue
+            }
+            if {[dict exists $marked_bodies $body]} {
+                lappend violations "resistor at [place $point] carries two labels"
+                continue
+            }
+            dict set marked_bodies $body 1
+            if {![dict exists $body_owner $body] \
+                    || [dict get $body_owner $body type] ne $matched_resistor} {
+                lappend violations "$text lies on no extracted $matched_resistor"
+                continue
+            }
+            lappend segments [dict create group [dict get $keys group] role [dict get $keys role] \
+                body_index $body box [dict get [lindex $bodies $body] box] \
+                rectangular [dict get [lindex $bodies $body] rectangular]]
+            continue
+        }
+        if {![dict exists $owner $found]} {
             lappend violations "label of group [dict get $keys group] role [dict get $keys role] at [place $point] has no transistor"
             continue
         }
@@ -465,6 +591,27 @@ proc lde::check {path groups_path work} {
             gate_index $found gate [dict get [lindex $gates $found] box] \
             rectangular [dict get [lindex $gates $found] rectangular] \
             device [dict get $owner $found]]
+    }
+
+    # strays and mixed groups
+    set resistor_groups [lsort -unique [lmap segment $segments {dict get $segment group}]]
+    set transistor_groups [lsort -unique [lmap member $members {dict get $member group}]]
+    foreach stray $strays {
+        lassign $stray at group text
+        if {$group in $resistor_groups && $group ni $transistor_groups} {
+            lset violations $at "$text lies on no extracted $matched_resistor"
+        } else {
+            lset violations $at "$text has no transistor"
+        }
+    }
+    foreach group $resistor_groups {
+        if {$group in $transistor_groups} {
+            lappend violations "group $group has labels on transistors and on resistors, its resistors are not measured"
+            set segments [lmap segment $segments {
+                if {[dict get $segment group] eq $group} continue
+                set segment
+            }]
+        }
     }
 
     # member geometry
@@ -534,13 +681,59 @@ proc lde::check {path groups_path work} {
         lappend measured $member
     }
 
+    # segment geometry
+    set measured_segments {}
+    foreach segment $segments {
+        set box [dict get $segment box]
+        set name "group [dict get $segment group] role [dict get $segment role] at [place [lrange $box 0 1]]"
+        if {![dict get $segment rectangular]} {
+            lappend violations "segment of $name is not a rectangle"
+            continue
+        }
+        set ends [head_sides $box $heads]
+        if {$ends eq {bottom top}} {
+            set axis y
+        } elseif {$ends eq {left right}} {
+            set axis x
+        } else {
+            lappend violations "segment of $name has no poly heads at exactly two opposite ends"
+            continue
+        }
+
+        # Segments sit side by side across their current, so a segment
+        # along x is turned and every gap is then taken along x.
+        set own [dict get [lindex $bodies [dict get $segment body_index]] rects]
+        set others [lmap rect $poly {
+            if {$rect in $own} continue
+            set rect
+        }]
+        set across $box
+        if {$axis eq "x"} {
+            set across [turn $box]
+            set others [lmap rect $others {turn $rect}]
+        }
+        lassign $across x1 y1 x2 y2
+        dict set segment axis $axis
+        dict set segment name $name
+        dict set segment w [expr {$x2 - $x1}]
+        dict set segment l [expr {$y2 - $y1}]
+        dict set segment position $x1
+        dict set segment span [list $y1 $y2]
+        dict set segment spaces [neighbour_spaces $across $others]
+        lappend measured_segments $segment
+    }
+
     # groups
     set found_groups [dict create]
     foreach member $measured {
         dict lappend found_groups [dict get $member group] $member
     }
+    set segment_groups [dict create]
+    foreach segment $segments {
+        dict lappend segment_groups [dict get $segment group] $segment
+    }
     dict for {group count} $expected {
-        if {![dict exists $found_groups $group]} {
+        if {![dict exists $found_groups $group] && ![dict exists $segment_groups $group]} {
             lappend violations "group $group of the list is not in the layout"
         }
     }
@@ -639,14 +832,103 @@ proc lde::check {path groups_path work} {
         }
     }
 
-    # transistors in a group's area without labels
+    # resistor groups
+    set segment_rows {}
+    dict for {group list} $segment_groups {
+        set matched [lmap segment $list {
+            if {[dict get $segment role] eq "D"} continue
+            set segment
+        }]
+        if {[llength $matched] < 2} {
+            error "group $group has [llength $matched] member, two or more are needed"
+        }
+        if {![dict exists $expected $group]} {
+            lappend violations "group $group is not in the list for $cell"
+        } elseif {[llength $matched] != [dict get $expected $group]} {
+            lappend violations "group $group has [llength $matched] members, the list gives [dict get $expected $group]"
+        }
+
+        # Members are counted from their labels, and a segment that could
+        # not be measured is left out of the rows and limits below.
+        set list [lmap segment $measured_segments {
+            if {[dict get $segment group] ne $group} continue
+            set segment
+        }]
+        if {[llength $list] == 0} {
+            continue
+        }
+
+        # dummies at each row end
+        set ends [dict create]
+        foreach row [resistor_rows $list] {
+            set roles [join [lmap segment $row {expr {[dict get $segment role] eq "D" ? "D" : "M"}}] ""]
+            regexp {^(D*)} $roles -> low
+            regexp {(D*)$} $roles -> high
+            set low [string length $low]
+            set high [string length $high]
+            foreach segment $row {
+                dict set ends [dict get $segment body_index] "$low/$high"
+            }
+            if {![string match *M* $roles]} {
+                continue
+            }
+            set axis [dict get [lindex $row 0] axis]
+            set start [tcl::mathfunc::min {*}[lmap segment $row {lindex [dict get $segment span] 0}]]
+            foreach side [expr {$axis eq "y" ? {left right} : {bottom top}}] count [list $low $high] {
+                if {$count < [dict get $limits dummies_per_end_min]} {
+                    lappend violations "group $group, row at $axis [microns $start] um: $count dummy segments at the $side end, at least [dict get $limits dummies_per_end_min]"
+                }
+            }
+        }
+
+        # per segment
+        set spaces {}
+        foreach segment $list {
+            set axis [dict get $segment axis]
+            if {[dict get $segment role] ne "D"} {
+                foreach side [expr {$axis eq "y" ? {left right} : {bottom top}}] space [dict get $segment spaces] {
+                    if {$space eq ""} {
+                        lappend violations "[dict get $segment name]: no poly beside it on the $side"
+                    } else {
+                        lappend spaces $space
+                    }
+                }
+            }
+            set box [dict get $segment box]
+            lappend segment_rows [list $group [dict get $segment role] [dict get $segment position] \
+                "$axis [lindex [dict get $segment span] 0]" \
+                [format "%-16s %-4s %-18s %7s %7s %5s %7s %7s" \
+                    $group [dict get $segment role] [place [lrange $box 0 1]] \
+                    [microns [dict get $segment w]] [microns [dict get $segment l]] \
+                    [dict get $ends [dict get $segment body_index]] \
+                    {*}[lmap value [dict get $segment spaces] {microns $value}]]]
+        }
+
+        # sizes over every segment, spacing over the members
+        foreach key {w l} {
+            set values [lmap segment $list {dict get $segment $key}]
+            set low [tcl::mathfunc::min {*}$values]
+            set high [tcl::mathfunc::max {*}$values]
+            if {$high - $low > [dict get $limits resistor_size_spread_max]} {
+                lappend violations "group $group: segment [string toupper $key] ranges from [microns $low] to [microns $high] um"
+            }
+        }
+        if {[llength $spaces] > 0} {
+            set spread [expr {[tcl::mathfunc::max {*}$spaces] - [tcl::mathfunc::min {*}$spaces]}]
+            if {$spread > [dict get $limits neighbour_space_spread]} {
+                lappend violations "group $group: poly spacing beside its segments ranges from [microns [tcl::mathfunc::min {*}$spaces]] to [microns [tcl::mathfunc::max {*}$spaces]] um"
+            }
+        }
+    }
+
+    # transistors and resistors in a group's area without labels
     set areas [dict create]
-    foreach member $measured {
-        set group [dict get $member group]
+    foreach item [concat $measured $segments] {
+        set group [dict get $item group]
         if {[dict exists $areas $group]} {
-            dict set areas $group [bounding [list [dict get $areas $group] [dict get $member box]]]
+            dict set areas $group [bounding [list [dict get $areas $group] [dict get $item box]]]
         } else {
-            dict set areas $group [dict get $member box]
+            dict set areas $group [dict get $item box]
         }
     }
     dict for {index device} $owner {
@@ -661,6 +943,18 @@ proc lde::check {path groups_path work} {
         }
     }
 
+    dict for {index device} $body_owner {
+        if {[dict exists $marked_bodies $index]} {
+            continue
+        }
+        set box [dict get [lindex $bodies $index] box]
+        dict for {group area} $areas {
+            if {[overlap $box $area]} {
+                lappend violations "resistor [dict get $device type] at [place [lrange $box 0 1]] in the area of group $group has no labels"
+            }
+        }
+    }
+
     # report
     set lines [list "cell $cell" \
         [format "%-16s %-4s %-18s %7s %7s %7s %7s %5s %7s %7s %7s %7s %7s %7s" \
@@ -668,6 +962,13 @@ proc lde::check {path groups_path work} {
             well_l well_r well_b well_t]]
     foreach row [lsort -index 0 [lsort -command compare_rows $rows]] {
         lappend lines [lindex $row 4]
+    }
+    if {[llength $segment_rows] > 0} {
+        lappend lines [format "%-16s %-4s %-18s %7s %7s %5s %7s %7s" \
+            group role body_um w_um l_um dummy space_a space_b]
+        foreach row [lsort -index 0 [lsort -command compare_rows $segment_rows]] {
+            lappend lines [lindex $row 4]
+        }
     }
     foreach violation $violations {
         lappend lines "violation: $violation"

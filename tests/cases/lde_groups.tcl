@@ -135,3 +135,62 @@ dict set lde_groups lde_nmos_sb_over_sa     {g 2}
 
 # D A B stacked upwards, top dummy removed
 dict set lde_groups lde_nmos_dummy_top      {g 2}
+
+# ============================================================================
+# Resistor rows
+# ============================================================================
+
+# Unless its entry says otherwise, a resistor case is one row D A B D of
+# group g of rppd segments W 1.000 um, L 4.000 um, 0.500 um apart, current
+# along y, with a plain poly head 0.400 um long at each end.
+
+# D A B D at every limit
+dict set lde_groups lde_res_clean           {g 2}
+
+# A B D, left dummy removed
+dict set lde_groups lde_res_dummy_left      {g 2}
+
+# D A B, right dummy removed
+dict set lde_groups lde_res_dummy_right     {g 2}
+
+# 0.505 um between the left dummy and segment A
+dict set lde_groups lde_res_space_first     {g 2}
+
+# 0.505 um between segment B and the right dummy
+dict set lde_groups lde_res_space_last      {g 2}
+
+# segment A with L 4.005 um
+dict set lde_groups lde_res_length_first    {g 2}
+
+# segment B with L 4.005 um
+dict set lde_groups lde_res_length_last     {g 2}
+
+# segment A with W 1.005 um, the segments to its right moved by 5 nm
+dict set lde_groups lde_res_width_first     {g 2}
+
+# segment B with W 1.005 um, the right dummy moved by 5 nm
+dict set lde_groups lde_res_width_last      {g 2}
+
+# D A C B D, C labelled but drawn as plain poly
+dict set lde_groups lde_res_off             {g 2}
+
+# D A C B D, C labelled on an rsil body
+dict set lde_groups lde_res_rsil            {g 2}
+
+# D A X B D, rppd segment X without labels
+dict set lde_groups lde_res_unlabelled      {g 2}
+
+# D A B C D, segment A without its top head
+dict set lde_groups lde_res_one_head        {g 3}
+
+# clean transistor row D A B D of group g, and segments A B of group g
+dict set lde_groups lde_res_mixed           {g 2}
+
+# D A B D stacked upwards, current along x
+dict set lde_groups lde_res_horizontal      {g 2}
+
+# as lde_res_horizontal, top dummy removed
+dict set lde_groups lde_res_dummy_top       {g 2}
+
+# D A D, a group of one
+dict set lde_groups lde_res_one_member      {g 2}

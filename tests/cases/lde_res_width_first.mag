@@ -1,0 +1,27 @@
+magic
+tech ihp-sg13g2
+magscale 1 2
+<< poly >>
+rect 0 -80 200 0
+rect 300 -80 501 0
+rect 601 -80 801 0
+rect 901 -80 1101 0
+rect 0 800 200 880
+rect 300 800 501 880
+rect 601 800 801 880
+rect 901 800 1101 880
+<< ppolyres >>
+rect 0 0 200 800
+rect 300 0 501 800
+rect 601 0 801 800
+rect 901 0 1101 800
+<< labels >>
+rlabel comment 100 400 100 400 0 group=g
+rlabel comment 100 400 100 400 0 role=D
+rlabel comment 400 400 400 400 0 group=g
+rlabel comment 400 400 400 400 0 role=A
+rlabel comment 701 400 701 400 0 group=g
+rlabel comment 701 400 701 400 0 role=B
+rlabel comment 1001 400 1001 400 0 group=g
+rlabel comment 1001 400 1001 400 0 role=D
+<< end >>
