@@ -10,9 +10,11 @@
 .param nramp   = 40
 .param span    = 12m
 .param centre  = 0
-.param rl_w    = 1u
-.param rl_l    = 51u
-.param c_mirror = 80f
+.param rl_w    = 4.2u
+.param rl_l    = 52u
+
+* output capacitance of the extracted 8:4 mirror alone at tt (mirror_cout)
+.param c_mirror = 122f
 
 .options num_threads=1 reltol=1e-4
 
@@ -21,7 +23,7 @@ XACCESS BL  WL  MID VSS sg13_lv_nmos w=0.4u l=4u ng=1
 XDATA   MID WL  VSS VSS sg13_lv_nmos w=0.4u l=4u ng=1
 .ends read_port
 
-* The reference side runs 16 data and 4 pedestal units through the
+* The reference side runs 16 data and 4 pedestal units through the 2:1
 * read-out mirror into R_L, so its current is the corner's full scale.
 * One read port held at the bitline voltage sets the unit current, and a
 * copy of 20 times its current loads the bitline, to avoid simulating 20
@@ -48,16 +50,22 @@ Vclk CLK 0 PULSE(0 {vsupply} {tsettle} 50p 50p {tstep-tsettle-100p} {tstep})
 Veq EQ 0 PULSE(0 1 1p 50p 50p 3n {tstep})
 Beq INP INN I = v(INP, INN) * v(EQ) / 500
 
-* reference side and inputs, INP on the compute side, INN on the reference
+* Reference side and inputs, INP on the compute side, INN on the reference
+* side. Each R_L is one load of load_pair, two rppd segments in series,
+* written out because the ramp drives the foot of each load on its own.
 xside OUT VB VDD 0 full_scale
 Vref OUT LOAD 0
-XRL LOAD 0 0 rppd w={rl_w} l={rl_l}
+XRL1 LOAD MIDR 0 rppd w={rl_w} l={rl_l}
+XRL2 MIDR 0    0 rppd w={rl_w} l={rl_l}
 Finp VDD INP Vref 1
-XRLP INP FOOTP 0 rppd w={rl_w} l={rl_l}
+XRLP1 INP  MIDP  0 rppd w={rl_w} l={rl_l}
+XRLP2 MIDP FOOTP 0 rppd w={rl_w} l={rl_l}
 Cinp INP 0 {c_mirror}
 Finn VDD INN Vref 1
-XRLN INN FOOTN 0 rppd w={rl_w} l={rl_l}
+XRLN1 INN  MIDN  0 rppd w={rl_w} l={rl_l}
+XRLN2 MIDN FOOTN 0 rppd w={rl_w} l={rl_l}
 Cinn INN 0 {c_mirror}
+
 * The ramp rests half a strobe at its peak, so the strobes of the falling
 * ramp fall between those of the rising one and the mean of the two
 * crossings halves the step error.

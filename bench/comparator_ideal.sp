@@ -10,8 +10,8 @@
 .param nramp   = 40
 .param span    = 12m
 .param centre  = 0
-.param rl_w    = 1u
-.param rl_l    = 51u
+.param rl_w    = 4.2u
+.param rl_l    = 52u
 
 .options num_threads=1 reltol=1e-4
 
@@ -21,15 +21,17 @@ XDATA   MID WL  VSS VSS sg13_lv_nmos w=0.4u l=4u ng=1
 .ends read_port
 
 * The common mode is the full-scale output of one read-out side at the
-* corner, copied to both inputs by ideal sources with the ramp between
-* them, so the inputs take no kickback.
+* corner, 20 units through the 2:1 mirror into R_L, copied to both inputs
+* by ideal sources with the ramp between them, so the inputs take no
+* kickback. R_L is one load of load_pair, two rppd segments in series.
 .subckt full_scale OUT VB VDD VSS
 xmirror RBL OUT VB VDD readout_mirror
 Ecopy PORT VSS RBL VSS 1
 Vunit PORT BL 0
 XPORT BL VDD VSS read_port
 Gfull RBL VSS CUR='20 * i(Vunit)'
-XRL OUT VSS VSS rppd w={rl_w} l={rl_l}
+XRL1 OUT MID VSS rppd w={rl_w} l={rl_l}
+XRL2 MID VSS VSS rppd w={rl_w} l={rl_l}
 .ends full_scale
 
 * supply and clock

@@ -10,8 +10,8 @@
 .param nramp   = 40
 .param span    = 12m
 .param centre  = 0
-.param rl_w    = 1u
-.param rl_l    = 51u
+.param rl_w    = 4.2u
+.param rl_l    = 52u
 
 .options num_threads=1 reltol=1e-4
 
@@ -21,17 +21,19 @@ XDATA   MID WL  VSS VSS sg13_lv_nmos w=0.4u l=4u ng=1
 .ends read_port
 
 * Each side sits at full scale, 16 data and 4 pedestal units through the
-* read-out mirror, so the common mode and the source impedance are the
+* 2:1 read-out mirror, so the common mode and the source impedance are the
 * corner's own. One read port held at the bitline voltage sets the unit
 * current, and a copy of 20 times its current loads the bitline, to avoid
-* simulating 40 ports. The ramp drives the foot of each load resistor.
+* simulating 40 ports. R_L is one load of load_pair, two rppd segments in
+* series, written out because the ramp drives the foot of each load.
 .subckt full_scale OUT FOOT VB VDD VSS
 xmirror RBL OUT VB VDD readout_mirror
 Ecopy PORT VSS RBL VSS 1
 Vunit PORT BL 0
 XPORT BL VDD VSS read_port
 Gfull RBL VSS CUR='20 * i(Vunit)'
-XRL OUT FOOT VSS rppd w={rl_w} l={rl_l}
+XRL1 OUT MID  VSS rppd w={rl_w} l={rl_l}
+XRL2 MID FOOT VSS rppd w={rl_w} l={rl_l}
 .ends full_scale
 
 * supply, clock and equaliser

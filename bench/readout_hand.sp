@@ -4,8 +4,8 @@ readout_hand: read-out gain error against the drain-voltage hand calculation
 * ----------------------------------------------------------------------------
 
 .param vsupply = {vdd}
-.param rl_w    = 1u
-.param rl_l    = 51u
+.param rl_w    = 4.2u
+.param rl_l    = 52u
 
 .options num_threads=1 reltol=1e-4
 
@@ -40,16 +40,20 @@ XPF18 RBLF VDD 0 read_port
 XPF19 RBLF VDD 0 read_port
 XPF20 RBLF VDD 0 read_port
 Vsensef OUTF LOADF 0
-XRLF LOADF 0 0 rppd w={rl_w} l={rl_l}
+
+* one load of load_pair, two rppd segments in series, as the full-scale
+* side of readout_gain sees it
+XRLF1 LOADF MIDF 0 rppd w={rl_w} l={rl_l}
+XRLF2 MIDF  0    0 rppd w={rl_w} l={rl_l}
 
 * An output island carries the current of a diode island times
 * 1 + (g_ds / I_d) (V(XD) - V(YD)), because both share one gate voltage and
-* the cascodes set their drains, so 4 I_out / I_in - 1 is that product.
-* The internal nodes exist only in the schematic, so the deck runs with
-* --schematic.
+* the cascodes set their drains. With four output islands against eight
+* diode islands, 2 I_out / I_in - 1 is that product. The internal nodes
+* exist only in the schematic, so the deck runs with --schematic.
 .control
 op
-let simulated = 100 * (4 * i(Vsensef) / i(Vinf) - 1)
+let simulated = 100 * (2 * i(Vsensef) / i(Vinf) - 1)
 let gds_a = @n.xfull.xa1.nsg13_lv_pmos[gds] / @n.xfull.xa1.nsg13_lv_pmos[ids]
 let gds_b = @n.xfull.xb1.nsg13_lv_pmos[gds] / @n.xfull.xb1.nsg13_lv_pmos[ids]
 let ratio = (gds_a + gds_b) / 2

@@ -15,10 +15,13 @@ The figures below are cited by the names of the runs in Section 8. The
 cell was designed and first measured behind the read-out of revision 2 of
 the plan, the self-cascoded mirror with R_L of about 20 kohm (rppd W 2.4
 um, L 172 um). Revision 3 brought the wide-swing mirror with its cascode
-bias and R_L of about 13 kohm (W 1 um, L 51 um). The benches now use the
-revision-3 read-out, and Section 5.4 gives the offset and delay measured
-with it. The other figures of Sections 5 and 6 come from the runs of
-revision 2 and were not repeated. The
+bias and R_L of about 13 kohm (W 1 um, L 51 um). Revision 4 brought the
+8:4 mirror with a stiffer cascode bias and R_L of about 6.5 kohm, one load
+of ``load_pair`` each (two rppd segments of W 4.2 um, L 52 um in series).
+The benches now use the revision-4 read-out; Section 5.5 gives the offset
+and delay measured with it and Section 5.4 those with revision 3. The other
+figures of Sections 5 and 6 come from the runs of revision 2 and were not
+repeated. The
 Architecture is SG13G2 Matched Primitives and CIM Column: Architecture.
 
 
@@ -153,9 +156,12 @@ but the read-out mirror.
 at full scale. One side of the read-out runs 16 data and 4 pedestal units
 through ``readout_mirror`` into R_L, so its current is the corner's own. The
 mirror's cascode gates take VB from the ``cascode_bias`` schematic. A
-copy of that current flows into each input through its own R_L (rppd,
-W 1 um, L 51 um since revision 3), in parallel with 80 fF for the output of
-the mirror (Section 5.3). A slow triangle ramp drives the foot of the two resistors in
+copy of that current flows into each input through its own R_L, in
+parallel with 122 fF for the output of the mirror (Section 5.3). Since
+revision 4 each R_L is one load of ``load_pair``, two rppd segments of
+W 4.2 um, L 52 um in series, written out in the bench because the ramp
+drives the foot of each load on its own; the 122 fF is the extracted 8:4
+mirror alone at tt (run C2). A slow triangle ramp drives the foot of the two resistors in
 opposite directions. The steps follow the column's: an equaliser shorts INP
 and INN for the first 3 ns of each 32 ns step, and CLK rises 16 ns into the
 step and stays high to its end. The operating point is taken first and the
@@ -311,7 +317,10 @@ The mirror's output capacitance at full scale is 98 fF to 107 fF over the five c
 extracted ``readout_mirror`` (run C1). That figure includes the terminal
 capacitance of R_L, which the rppd model puts at about 23 fF for
 W 2.4 um, L 172 um (0.5 (L + 0.86 um) W times 90 aF/um2, plus the
-perimeter times 25 aF/um), so the offset bench adds 80 fF.
+perimeter times 25 aF/um), so the offset bench adds 80 fF. The 8:4
+mirror of revision 4 gives 145.28 fF at tt with one load of ``load_pair``
+on its output, 22.83 fF of which is the load's, so 122.45 fF is the
+mirror's own (run C2), and the offset bench adds 122 fF.
 
 The sensitivity to unequal input capacitance was measured with 5.2 fF
 more from INN to VDD, the excess of the first layout (run K1). The nominal
@@ -374,6 +383,44 @@ The delay at 1.5 mV with the new common mode (run D4) is 3.99 ns rising and
 (VCM 0.220 V), within 0.05 ns of Table 7. The supply current in reset is
 127 uA at tt and 93 uA at ss_hot.
 
+5.5 Offset and delay with the revision-4 read-out
+-------------------------------------------------
+
+Table 6b gives offset_mv over 20 samples per corner on the extracted
+netlist with the 8:4 mirror, its stiffer cascode bias and R_L of about
+6.5 kohm, one load of ``load_pair`` per input (run S7). The nominal column
+is the run without mismatch.
+
+.. table:: Table 6b: Offset per corner with the revision-4 read-out, extracted, 20 samples
+
+   ======= ======= ======= ====== ====== ========= ========= ======== ======= ===
+   Corner  VCM (V) Nominal Mean   Sigma  Mean - 3  Mean + 3  Smallest Largest Met
+                   (mV)    (mV)   (mV)   sigma     sigma     (mV)     (mV)
+                                         (mV)      (mV)
+   ======= ======= ======= ====== ====== ========= ========= ======== ======= ===
+   tt      0.394   +0.215  +0.083 0.521  -1.480    +1.646    -0.930   +0.815  no
+   ss_hot  0.215   +0.356  +0.164 0.681  -1.880    +2.207    -1.455   +1.095  no
+   ff_cold 0.643   -0.072  +0.032 0.529  -1.556    +1.620    -1.224   +0.781  no
+   sf      0.390   +0.214  +0.091 0.541  -1.532    +1.713    -1.203   +0.815  no
+   fs      0.396   +0.215  +0.090 0.555  -1.575    +1.755    -0.933   +1.102  no
+   ======= ======= ======= ====== ====== ========= ========= ======== ======= ===
+
+Row comp_offset is now missed at every corner, by 0.15 mV at tt and by
+0.71 mV at ss_hot. The comparator is the same cell as in Table 6a, yet the
+sigma rose at every corner, from 0.431 mV to 0.521 mV at tt and from
+0.640 mV to 0.681 mV at ss_hot, behind a source of half the resistance and
+122 fF of mirror in place of 80 fF. The nominal hysteresis is 0.65 mV at
+tt, 0.36 mV at ss_hot and 0.08 mV at ff_cold. The cause of the rise was
+not traced; the comparator of revision 4 of the plan, with its
+preamplifier, is the next step. Every sample kept every decision through
+reset (hold_failures 0 in all 100 runs) and no strobe ended undecided.
+
+The delay at 1.5 mV with the revision-4 common mode (run D5) is 3.99 ns
+rising and 4.78 ns falling at tt (VCM 0.394 V), and 6.58 ns and 7.74 ns at
+ss_hot (VCM 0.215 V), within 0.06 ns of Table 7. The supply current is
+128.9 uA in reset and 117.9 uA on average at tt, and 93.6 uA and 98.4 uA
+at ss_hot.
+
 
 6 Delay and supply current
 ==========================
@@ -414,10 +461,16 @@ own current at full scale, and it counts against the stretch row e_dec.
 
 The points below are open or were not done.
 
-* Row comp_offset is missed at ss_hot, +2.08 mV with the revision-3
-  read-out (run S6; +2.03 mV and fs +1.506 mV with revision 2), for the
-  reason of Section 5.3. Of the levers named there only ideal
-  neutralising capacitors were tried, on the schematic.
+* Row comp_offset is missed at every corner with the revision-4 read-out,
+  +1.646 mV at tt and +2.207 mV at ss_hot (run S7; ss_hot +2.08 mV and
+  the other corners met with revision 3, run S6). Part of it is the term
+  of Section 5.3, and the rise of sigma behind the revision-4 read-out
+  (Section 5.5) was not traced. Of the levers named in Section 5.3 only
+  ideal neutralising capacitors were tried, on the schematic.
+* With the extracted 8:4 mirror, which carries wire resistance, one
+  sample of the offset bench took 31 s to 35 s of one thread in run S7
+  (from the times of its deck and log), so the 100 samples of row
+  comp_offset weigh most in the time of CI.
 * The plan asks for one strobe per nanosecond. With a clock-to-DOUT delay
   of 3.6 ns to 7.7 ns and inputs that settle through R_L with a time
   constant near 20 ns, such a rate measures the bench, not the comparator,
@@ -442,8 +495,10 @@ The points below are open or were not done.
 
 The figures above come from the runs in Table 8, all dated 2026-12-25 and
 made from the project's root, each signoff sim with its own ``--out``
-folder. Runs S6 and D4 were made on the commit that brings the wide-swing
-read-out, and the others at commit 8f0690a with the revision-2 read-out.
+folder. Runs S7, D5 and C2 were made with the revision-4 read-out on the
+commit that brings it to these benches, runs S6 and D4 on the commit that
+brings the wide-swing read-out, and the others at commit 8f0690a with the
+revision-2 read-out.
 
 .. table:: Table 8: Runs
 
@@ -452,6 +507,11 @@ read-out, and the others at commit 8f0690a with the revision-2 read-out.
    === =========================================================== =====================================
    S5  ``signoff run signoff/cim_column.toml``                     extracted, 5 corners, 20 samples each
    S6  ``signoff run signoff/cim_column.toml``                     as S5, revision-3 read-out
+   S7  ``signoff run signoff/cim_column.toml``                     as S5, revision-4 read-out
+   D5  as D4                                                       extracted, tt and ss_hot, no mismatch,
+                                                                   revision-4 read-out
+   C2  ``signoff sim signoff/cim_column.toml mirror_cout           extracted 8:4 readout_mirror, tt
+       --corner tt --samples 0``
    D4  ``signoff sim signoff/cim_column.toml comparator_delay      extracted, tt and ss_hot, no mismatch,
        --corner C --samples 0 --out DIR -j 1``                     revision-3 read-out
    B1  ``tclsh tools/cap_balance.tcl NETLIST INP INN P Q X Y QN QL extracted netlist of S5

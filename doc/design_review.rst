@@ -759,3 +759,71 @@ decision-time study of the schematic column measures item 12.
    +-----+-------------------------------------+----------+---------------------------------+------------------------------+
 
 No limit of the specification was eased for any of them.
+
+
+6 Review of revision 4
+======================
+
+Revision 4 of the plan closes the decision budget at ss_hot after the
+project's own study of the revision-3 column showed it open. Its review
+recorded items 16 to 25, and Table 12 gives those that the read-out carries,
+items 16, 18, 20, 21 and 24, with the fix as built and the test or run that
+covers each. Items 17, 19, 22, 23 and 25 concern the comparator's
+preamplifier, the comparator in the column and the column's idle current,
+and are carried by the comparator and column work that follows.
+
+.. table:: Table 12: Faults of revision 4 carried by the read-out
+
+   +-------+---------------------------------------+------------+-----------------------------------+--------------------------------+
+   | No.   | Failing case                          | Severity   | Fix                               | Covered by                     |
+   +=======+=======================================+============+===================================+================================+
+   | 16    | The read-out budget did not close. At | serious    | Read-out 2:1 drawn 8:4 and the    | Decision time on a schematic   |
+   |       | (16,16) at ss_hot the schematic       |            | cell load_pair, two rppd loads of | column, runs M1 and M2: at     |
+   |       | column of revision 3 gave 4.46 mV     |            | W 4.2 um and 2 x 52 um each in    | ss_hot (16,16) 4.372 mV        |
+   |       | nominal and 1.22 mV sigma over 20     |            | one row D A B B A D, sized at the | nominal, 0.728 mV sigma, mean  |
+   |       | samples, a mean less three sigma of   |            | crossing of ff, -40 C, 1.32 V and | less three sigma 2.227 mV, and |
+   |       | 0.80 mV against 1.5 mV, and the       |            | wcs resistors.                    | at least 4.14 mV at the other  |
+   |       | strobe level of that state was never  |            |                                   | corners; run M3: VR 0.798 V at |
+   |       | reached.                              |            |                                   | (16,16) at the crossing. Row   |
+   |       |                                       |            |                                   | dec_margin on the extracted    |
+   |       |                                       |            |                                   | column once it is built        |
+   |       |                                       |            |                                   | (pending).                     |
+   +-------+---------------------------------------+------------+-----------------------------------+--------------------------------+
+   | 18    | The first step of a burst needed a    | serious    | PED and HALF stay high while the  | Decision time on a schematic   |
+   |       | lead of 600 ns at ss_hot, because the |            | column is in use, and the first   | column, run W1: the (1,0) step |
+   |       | cascode rows pulled VB from 237 mV to |            | EQ pulse comes t_wake after PED   | after t_wake of 300 ns is      |
+   |       | 41 mV when the bitlines left idle and |            | rises.                            | 0.018 ns slower than the       |
+   |       | VB recovered over microseconds.       |            |                                   | slowest settled step (19.85    |
+   |       |                                       |            |                                   | ns), 0.21 ns at 200 ns; the    |
+   |       |                                       |            |                                   | (0,0) step is no slower from   |
+   |       |                                       |            |                                   | 100 ns. The mac_decision case  |
+   |       |                                       |            |                                   | once the column is built (row  |
+   |       |                                       |            |                                   | t_mac_dec pending).            |
+   +-------+---------------------------------------+------------+-----------------------------------+--------------------------------+
+   | 20    | A 2 us wake case of the column took   | serious    | cascode_bias at ten times its     | Read-out mirror gain, Table 2  |
+   |       | 146 s of one thread, too long for CI  |            | current: diode W 10 um, L 8 um    | (run B1); run W1: VB dips from |
+   |       | at five corners.                      |            | over 78 squares of rppd (about 20 | 225.2 mV to 124.3 mV and is    |
+   |       |                                       |            | kohm), 9.8 uA at ss_hot. t_wake   | back at 224.7 mV after 300 ns; |
+   |       |                                       |            | of 300 ns.                        | a 300 ns wake deck takes about |
+   |       |                                       |            |                                   | 40 s of one thread. CI wall    |
+   |       |                                       |            |                                   | time in each closing note.     |
+   +-------+---------------------------------------+------------+-----------------------------------+--------------------------------+
+   | 21    | The layout check knew only gates, so  | serious    | Resistor groups in the check:     | tcltest cases lde_res_* one 5  |
+   |       | labels on the segments of load_pair   |            | every labelled segment on an      | nm step past each limit in     |
+   |       | would each be a label without a       |            | extracted rppd, equal W and L     | both orders, a missing dummy   |
+   |       | transistor and make lde would fail on |            | across the group                  | at each end and a label off a  |
+   |       | a correct layout.                     |            | (resistor_size_spread_max), equal | resistor; make lde on          |
+   |       |                                       |            | spacing on both sides, a dummy    | load_pair (Layout check of     |
+   |       |                                       |            | segment at each end.              | matched groups, run L3: W      |
+   |       |                                       |            |                                   | 4.200 um, L 52.000 um, spacing |
+   |       |                                       |            |                                   | 0.500 um, no violation).       |
+   +-------+---------------------------------------+------------+-----------------------------------+--------------------------------+
+   | 24    | At 8:4, narrowing one of four output  | minor      | The patch is regenerated for the  | Fault readout_finger_missized: |
+   |       | islands by 0.5 um shifts the gain by  |            | 8:4 row, narrows output island    | nominal -1.485 % extracted,    |
+   |       | 1/64 (-1.56 %), while the fault's     |            | XB1, and its first lines and the  | and 150 of 150 samples outside |
+   |       | text said 1/32.                       |            | datasheet give 1/64.              | the 1.0 % of gain_err, from    |
+   |       |                                       |            |                                   | 1.259 % to 2.122 % (Read-out   |
+   |       |                                       |            |                                   | mirror gain, run F2).          |
+   +-------+---------------------------------------+------------+-----------------------------------+--------------------------------+
+
+No limit of the specification was eased for any of them.

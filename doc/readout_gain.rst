@@ -3,10 +3,10 @@ Read-out mirror gain
 ====================
 
 ``readout_mirror`` copies the bitline current into the load resistor R_L at
-a ratio of 4:1. It is a wide-swing cascoded PMOS mirror of two rows. The
-mirror row holds eight diode-side islands M1 and two output islands M2, all
+a ratio of 2:1. It is a wide-swing cascoded PMOS mirror of two rows. The
+mirror row holds eight diode-side islands M1 and four output islands M2, all
 W 8 um, L 3 um, with their gates on RBL. The cascode row holds sixteen
-diode-side islands M3 and four output islands M4, all W 12 um, L 0.6 um,
+diode-side islands M3 and eight output islands M4, all W 12 um, L 0.6 um,
 with their gates on the bias node VB. M1 drains into XD and M2 into YD. The
 diode-side cascodes M3 carry their current on into RBL, so RBL is both the
 drain of the diode branch and the gate of the mirror row, and M4 carries the
@@ -18,9 +18,13 @@ RBL sits one source-gate voltage below VDD. Only the mirror row's gates load
 the bitline.
 
 VB comes from ``cascode_bias``, shared by both mirrors of the column. The
-figures below are cited by the numbers of the runs in Section 8. The
-Architecture is SG13G2 Matched Primitives and CIM Column: Architecture,
-revision 3.
+two outputs drive the loads of ``load_pair``, a matched pair of rppd
+resistors from VM and from VR to VSS. The figures below are cited by the
+numbers of the runs in Section 10. The Architecture is SG13G2 Matched
+Primitives and CIM Column: Architecture, revision 4; its Sections 5.3 and
+7.1 to 7.3 set the 2:1 ratio, the load and the stiffer bias. The cells of
+revision 3 (a 4:1 mirror and R_L of W 1 um, L 51 um) are described in
+Section 8, and those of revision 2 in Section 9.
 
 
 1 Cell
@@ -30,6 +34,264 @@ The islands of the cell are listed in Table 1. Every well is on VDD, and
 each row closes with two dummy islands at each end.
 
 .. table:: Table 1: Islands of readout_mirror
+
+   ====== ============ ======= ======= ====== ===== ====
+   Device Instances    W       L       Source Drain Gate
+   ====== ============ ======= ======= ====== ===== ====
+   M1     XA1 to XA8   8.00 um 3.00 um VDD    XD    RBL
+   M2     XB1 to XB4   8.00 um 3.00 um VDD    YD    RBL
+   M3     XC1 to XC16  12.0 um 0.60 um XD     RBL   VB
+   M4     XE1 to XE8   12.0 um 0.60 um YD     OUT   VB
+   ====== ============ ======= ======= ====== ===== ====
+
+The mirror row is drawn DD ABAA BAAB AABA DD and the cascode row DD ABAA
+BAAB AABA ABAA BAAB AABA DD, where A is a diode-side and B an output
+island, so each row is split-finger and symmetric about its centre. The
+ports are RBL, OUT, VB and VDD. The cell covers 2601.2 um2. It passes DRC,
+LVS and PEX under ``signoff run`` (run S1), the kit's antenna deck finds no
+marker, and the layout check of matched groups finds 12 members in the
+mirror row and 24 in the cascode row and no violation (Layout check of
+matched groups, run L3).
+
+
+2 Load pair
+===========
+
+``load_pair`` holds the two R_L of the column, the compute-side load from
+VM to VSS and the reference-side load from VR to VSS, in one row of rppd
+segments drawn by ``rppd_array``. Each load is two segments of W 4.2 um,
+L 52 um in series, so both loads have the same 24.8 squares and the same
+heads. The row runs D A B B A D, where A is a segment of the VM load, B one
+of the VR load and D a dummy segment tied to VSS, so the two loads share
+one centroid and each segment has the same neighbours on both sides at the
+same spacing. Every terminal lands in a bundle of metal rails below the
+row. Table 2 gives the ports.
+
+.. table:: Table 2: Ports of load_pair
+
+   ==== ===== ===================================================
+   Port Dir.  Function
+   ==== ===== ===================================================
+   VM   inout top of the compute-side load, OUT of its mirror
+   VR   inout top of the reference-side load, OUT of its mirror
+   VSS  inout foot of both loads, dummies and substrate
+   ==== ===== ===================================================
+
+The four load segments carry the group label ``load`` with the roles A and
+B, and the layout check finds the group's four members, equal in W and L,
+at equal spacing and with a dummy at each end (Layout check of matched
+groups, run L3). The cell covers 1805.6 um2 and passes DRC, LVS, PEX and the
+antenna deck (run S1).
+
+The load was sized at the crossing of ff, -40 C and 1.32 V with the wcs
+sheet resistance, the highest full scale the ranges allow, so that VR at
+state (16,16) stays at or below 0.81 V there (Architecture, Section 5.3).
+Each load measures 6.45 kohm at tt with the mirror's full-scale current
+through it (``bench/mirror_cout.sp``, run C1), against about 13 kohm for
+the revision-3 load of W 1 um, L 51 um; the ratio of 2:1 doubles the
+current into it, so VM and VR keep their range.
+
+
+3 Cascode bias
+==============
+
+``cascode_bias`` makes VB with a diode-connected sg13_lv_pmos (W 10 um,
+L 8 um) from VDD to VB and an rppd resistor from VB to VSS. The resistor is
+six segments of W 1 um and L 13 um in series, drawn by ``rppd_array`` with
+a dummy segment at each end. A sg13_lv_pmos of W 10 um, L 10 um with its
+gate on VB and the rest on VDD decouples VB. The cell runs at ten times the
+current of revision 3, so that VB recovers from the kick of the cascode
+rows within a few hundred nanoseconds after PED rises (design review, item
+20; Decision time on a schematic column, run W1). It covers 904.97 um2.
+Table 3 gives VB and the bias current on the extracted cell (run B1).
+
+.. table:: Table 3: Cascode bias per corner
+
+   ======= ======= =========== ================
+   Corner  VB (V)  Bias (uA)   Resistor (kohm)
+   ======= ======= =========== ================
+   tt      0.304   14.87       20.46
+   ss_hot  0.225   9.84        22.88
+   ff_cold 0.396   21.64       18.31
+   sf      0.318   15.52       20.46
+   fs      0.292   14.27       20.46
+   ======= ======= =========== ================
+
+VB sits 12 mV to 24 mV below the revision-3 figures of Table W2, because the
+wider diode runs at a lower current density at ten times the current. The
+sf and fs corners take the typical sheet resistance.
+
+
+4 Testbench
+===========
+
+``bench/readout_gain.sp`` feeds each of two mirrors from read ports of the
+bit cell, two sg13_lv_nmos of W 0.4 um, L 4 um in series with both gates on
+VDD. One mirror takes 12 ports (mid-scale, 8 data and P = 4 pedestal units)
+on its input and drives the VM load of one ``load_pair``, and the other
+takes 20 (full scale, 16 + 4) and drives the VR load, so the input is each
+corner's own unit current at the bitline voltage that the mirror sets, and
+the outputs see the drawn loads at the corner's resistor section. VB comes
+from ``cascode_bias``. Zero-volt sources read I_in and I_out. The bench
+prints the figures in Table 4.
+
+.. table:: Table 4: Figures of readout_gain
+
+   ===================== ============================================== ====
+   Figure                Meaning                                        Unit
+   ===================== ============================================== ====
+   gain_err_pct          larger of abs(2 I_out / I_in - 1) of the cases %
+   gain_err_mid_pct      2 I_out / I_in - 1 at mid-scale, signed        %
+   gain_err_full_pct     2 I_out / I_in - 1 at full scale, signed       %
+   unit_ua               full-scale input divided by 20                 uA
+   vm_mid_v, vm_full_v   output voltage of the mid-scale and full-scale V
+                         sides
+   rbl_mid_v, rbl_full_v RBL                                            V
+   vb_v                  VB                                             V
+   sheet_ohm             rppd sheet resistance of the run               ohm
+   ===================== ============================================== ====
+
+Row gain_err holds gain_err_pct at 1.0 % or less, and the stretch row
+gain_err_goal at 0.5 %, at five corners with 30 mismatch samples each. The
+crossing is run as the ff_cold corner with ``--at rsh_rppd=286``, the wcs
+sheet resistance, and the deck prints the sheet resistance it ran with. The
+bench's measurement has its own tcltest cases (``tests/bench.test``), which
+run the deck on ideal stand-ins for the mirror, the load pair, the read
+devices, the resistor and the bias, with known errors at the two cases, and
+on a missing or garbled mirror or load pair, which must fail.
+
+
+5 Results
+=========
+
+Table 5 gives the nominal figures on the extracted netlist with wire
+resistance, as sign-off uses it (run G1), and at the crossing (run G3).
+
+.. table:: Table 5: Nominal gain error, extracted
+
+   ================== ========= ========= ======= ======== ========= ======== ========= ======
+   Corner             Error     Error     Unit    VM, mid  VR, full  RBL, mid RBL, full VB (V)
+                      mid (%)   full (%)  (uA)    (V)      (V)       (V)      (V)
+   ================== ========= ========= ======= ======== ========= ======== ========= ======
+   tt                 +0.018    +0.019    6.107   0.258    0.394     0.551    0.475     0.304
+   ss_hot             +0.035    +0.022    2.974   0.139    0.215     0.512    0.446     0.225
+   ff_cold            +0.024    -0.012    11.174  0.426    0.643     0.624    0.533     0.396
+   sf                 +0.020    +0.020    6.042   0.252    0.390     0.581    0.504     0.318
+   fs                 +0.017    +0.018    6.133   0.262    0.396     0.524    0.450     0.292
+   ff, -40 C, 1.32 V, +0.021    -0.149    11.149  0.520    0.783     0.624    0.531     0.431
+   wcs resistors
+   ================== ========= ========= ======= ======== ========= ======== ========= ======
+
+At the crossing the full-scale output reaches 0.783 V, within the 0.81 V
+that the load was sized for, and the full-scale error grows to -0.15 % as
+the output cascode loses headroom. VB rises there too, because the bias
+resistor takes the wcs sheet resistance as well.
+
+Table 6 gives 30 mismatch samples at each corner on the same netlist (run
+G2). Row gain_err is met, with the worst sample at 0.617 % (ss_hot sample
+16) and 150 values from 0.048 % to 0.617 %. The stretch row gain_err_goal
+is missed by five samples. The crossing over the same 30 samples (run G4)
+gives a worst sample of 0.583 %. At every corner the worst is sample 16,
+as read from the values of row gain_err in run S1, which takes the same
+samples as run G2.
+
+.. table:: Table 6: Gain error over 30 mismatch samples, extracted
+
+   ======= ========= ========= ========= =========
+   Corner  Sigma mid Sigma     Worst     Samples
+           (%)       full (%)  gain_err  over 0.5 %
+                               (%)
+   ======= ========= ========= ========= =========
+   tt      0.143     0.209     0.531     1
+   ss_hot  0.165     0.244     0.617     2
+   ff_cold 0.120     0.173     0.465     0
+   sf      0.145     0.212     0.536     1
+   fs      0.141     0.208     0.529     1
+   ======= ========= ========= ========= =========
+
+Against revision 3 (Table W5) the mid-scale sigma fell from 0.21 % to
+0.29 % to 0.12 % to 0.17 %, with twice the output gate area, and the
+full-scale sigma rose from 0.12 % to 0.18 % to 0.17 % to 0.24 %. The cause
+of the rise at full scale was not traced; the worst samples stay within
+the row's 1.0 % with 0.38 % to spare.
+
+
+6 Hand calculation
+==================
+
+The drawn widths give exactly 2:1, and the cascodes pass their source
+currents unchanged, so with equal islands the gain error is set by the
+source-drain voltages of M1 and M2. An M2 island carries the current of an
+M1 island times 1 + (g_ds / I_d) (V(XD) - V(YD)), so
+
+.. math::
+
+   \frac{2 I_{out}}{I_{in}} - 1 \approx
+     \left( \frac{g_{ds}}{I_d} \right)_{M1,M2} \left( V(XD) - V(YD) \right)
+
+which is positive when YD sits below XD. ``bench/readout_hand.sp`` reads
+V(XD), V(YD) and g_ds / I_d of islands XA1 and XB1 at full scale from the
+schematic, with R_L drawn as the two segments of one load, and prints both
+sides (run H1). Table 7 gives the result.
+
+.. table:: Table 7: Full-scale gain error, hand calculation and simulation
+
+   ======= ========= ========== ========== ========== =====
+   Corner  XD - YD   g_ds / I_d Hand       Simulated  Ratio
+   ======= ========= ========== ========== ========== =====
+   tt      +0.843 mV 0.139/V    +0.0117 %  +0.0106 %  1.11
+   ss_hot  +1.962 mV 0.076/V    +0.0150 %  +0.0214 %  0.70
+   ff_cold -1.743 mV 0.237/V    -0.0413 %  -0.0430 %  0.96
+   sf      +1.266 mV 0.120/V    +0.0152 %  +0.0135 %  1.12
+   fs      +0.525 mV 0.160/V    +0.0084 %  +0.0076 %  1.10
+   ======= ========= ========== ========== ========== =====
+
+At ff_cold full scale, the point of largest error, hand and simulation
+agree in sign and within 4 %, so a factor of two or a swapped sign would
+stand out. At ss_hot the error is small enough that gate current and
+junction leakage at 125 C, which reach RBL without passing through M1,
+account for the rest, as in revision 3 (Table W6). g_ds / I_d is lower than
+in revision 3 at every corner, because each mirror island now carries twice
+the current at the same size.
+
+
+7 Planted fault
+===============
+
+The fault ``readout_finger_missized`` narrows output island XB1 from 8 um
+to 7.5 um in layout and schematic. The output row then has 31.5 um of
+width against 32 um, so the drawn widths give -1.5625 %, 1/64 of the gain
+for 0.5 um (design review, item 24). The patched copy passes DRC and LVS,
+so only the figure tells it apart. Nominal gain_err_pct is 1.485 % at tt
+and ss_hot and 1.489 % at ff_cold, and row gain_err catches it over 30
+samples at each corner (run F2): every one of the 150 samples lies outside
+the limit, from 1.259 % to 2.122 %, the worst at ss_hot sample 16.
+Mismatch spreads the figure on either side of the drawn 1.5625 %, and the
+least of the faulty samples clears the limit by 0.26 %.
+
+
+8 Wide-swing 4:1 mirror of revision 3
+=====================================
+
+The mirror of revision 3 had the same islands as Table 1 but two output
+islands in the mirror row and four in the cascode row, a ratio of 4:1. Each
+output drove an rppd R_L of W 1 um, L 51 um of its own in the bench, and
+``cascode_bias`` ran at a tenth of today's current. The sections below
+record its design, bench and figures as they were run on those cells (the
+runs of Section 10.2). Revision 4 replaced it because the project's column
+study put mean less three sigma of the margin at (16,16), ss_hot, at
+0.80 mV against the 1.5 mV of dec_margin, with the loads the largest share
+of the mismatch in the plan's split, and because VB took microseconds to
+recover after PED rose (Decision time on a schematic column, Section 9;
+design review, items 16 and 20).
+
+8.1 Cell
+--------
+
+The islands of the cell are listed in Table W1. Every well is on VDD, and
+each row closes with two dummy islands at each end.
+
+.. table:: Table W1: Islands of readout_mirror
 
    ====== ============ ======= ======= ====== ===== ====
    Device Instances    W       L       Source Drain Gate
@@ -46,18 +308,18 @@ The ports are RBL, OUT, VB and VDD. The cell passes DRC, LVS and PEX under
 default and on a net of their own with ``-cascode_gate``.
 
 
-2 Cascode bias
-==============
+8.2 Cascode bias
+----------------
 
 ``cascode_bias`` makes VB with a diode-connected sg13_lv_pmos (W 1 um, L
 8 um) from VDD to VB and an rppd resistor from VB to VSS. The resistor is 24
 segments of W 0.5 um and L 16 um in series, drawn by ``rppd_array`` with a
 dummy segment at each end, 768 squares or about 200 kohm at the typical
 sheet resistance. A sg13_lv_pmos of W 10 um, L 10 um with its gate on VB and
-the rest on VDD decouples VB (about 1.5 pF). Table 2 gives VB and the bias
-current on the extracted cell (run B1).
+the rest on VDD decouples VB (about 1.5 pF). Table W2 gives VB and the bias
+current on the extracted cell (run WB1).
 
-.. table:: Table 2: Cascode bias per corner
+.. table:: Table W2: Cascode bias per corner
 
    ======= ======= =========== ================
    Corner  VB (V)  Bias (uA)   Resistor (kohm)
@@ -76,8 +338,8 @@ narrows the range by 17 mV at ss_hot and 22 mV at ff_cold. A larger or
 smaller resistor moves both ends the same way, so the sizes were kept.
 
 
-3 Testbench
-===========
+8.3 Testbench
+-------------
 
 ``bench/readout_gain.sp`` feeds each of two mirrors from read ports of the
 bit cell, two sg13_lv_nmos of W 0.4 um, L 4 um in series with both gates on
@@ -89,9 +351,9 @@ at the corner's resistor section. Zero-volt sources read I_in and I_out.
 
 R_L was sized at the crossing of ff, -40 C and 1.32 V with wcs resistors,
 the highest full scale the ranges allow, so that VM stays at or below 0.8 V
-there (design review, item 13). The bench prints the figures in Table 3.
+there (design review, item 13). The bench prints the figures in Table W3.
 
-.. table:: Table 3: Figures of readout_gain
+.. table:: Table W3: Figures of readout_gain
 
    ===================== ============================================== ====
    Figure                Meaning                                        Unit
@@ -115,13 +377,13 @@ run the deck on ideal stand-ins for the mirror, the read devices, the
 resistor and the bias, with known errors at the two cases.
 
 
-4 Results
-=========
+8.4 Results
+-----------
 
-Table 4 gives the nominal figures on the extracted netlist with wire
-resistance, as sign-off uses it (run G1), and at the crossing (run G3).
+Table W4 gives the nominal figures on the extracted netlist with wire
+resistance, as sign-off uses it (run WG1), and at the crossing (run WG3).
 
-.. table:: Table 4: Nominal gain error, extracted
+.. table:: Table W4: Nominal gain error, extracted
 
    ================== ========= ========= ======= ======== ========= ======== ========= ======
    Corner             Error     Error     Unit    VM, mid  VM, full  RBL, mid RBL, full VB (V)
@@ -141,12 +403,12 @@ was sized for, and the full-scale error grows to -0.17 % as the output
 cascode loses headroom. VB rises there too, because the bias resistor takes
 the wcs sheet resistance as well.
 
-Table 5 gives 30 mismatch samples at each corner on the same netlist (run
-G2). Row gain_err is met, with the worst sample at 0.706 % (ss_hot sample 4)
+Table W5 gives 30 mismatch samples at each corner on the same netlist (run
+WG2). Row gain_err is met, with the worst sample at 0.706 % (ss_hot sample 4)
 and 150 values from 0.035 % to 0.706 %. The stretch row gain_err_goal is
 missed by eight samples.
 
-.. table:: Table 5: Gain error over 30 mismatch samples, extracted
+.. table:: Table W5: Gain error over 30 mismatch samples, extracted
 
    ======= ========= ========= ========= ========= =========
    Corner  Sigma mid Sigma     Least     Worst     Samples
@@ -164,8 +426,8 @@ The mid-scale sigma is the larger, because the mid-scale mirror carries 12
 units against 20 and its islands run at a lower overdrive.
 
 
-5 Hand calculation
-==================
+8.5 Hand calculation
+--------------------
 
 The drawn widths give exactly 4:1, and the cascodes pass their source
 currents unchanged, so with equal islands the gain error is set by the
@@ -179,9 +441,9 @@ M1 island times 1 + (g_ds / I_d) (V(XD) - V(YD)), so
 
 which is positive when YD sits below XD. ``bench/readout_hand.sp`` reads
 V(XD), V(YD) and g_ds / I_d of islands XA1 and XB1 at full scale from the
-schematic and prints both sides (run H1). Table 6 gives the result.
+schematic and prints both sides (run WH1). Table W6 gives the result.
 
-.. table:: Table 6: Full-scale gain error, hand calculation and simulation
+.. table:: Table W6: Full-scale gain error, hand calculation and simulation
 
    ======= ========= ========== ========== ========== =====
    Corner  XD - YD   g_ds / I_d Hand       Simulated  Ratio
@@ -198,35 +460,35 @@ agree in sign and within 2 %, so a factor of two or a swapped sign would
 stand out. At ss_hot the error is small enough that gate current and
 junction leakage at 125 C, which reach RBL without passing through M1,
 account for the rest. The schematic's full-scale error at ff_cold (-0.060 %)
-differs from the extracted one of Table 4 (-0.002 %), because the wire
+differs from the extracted one of Table W4 (-0.002 %), because the wire
 resistance of the source rails shifts XD and YD by about a millivolt.
 
 
-6 Planted fault
-===============
+8.6 Planted fault
+-----------------
 
 The fault ``readout_finger_missized`` narrows output island XB1 from 8 um
 to 7.5 um in layout and schematic, so the drawn widths give -3.125 %.
-Row gain_err catches it (run F1). Every one of the 150 samples lies
+Row gain_err catches it (run WF1). Every one of the 150 samples lies
 outside the limit, from 2.83 % to 3.35 %, the worst at ss_hot sample 22.
 Mismatch spreads the figure on either side of the drawn 3.125 %. The
 patched copy passes DRC and LVS, so only the figure tells it apart.
 
 
-7 Self-cascoded mirror of revision 2
+9 Self-cascoded mirror of revision 2
 ====================================
 
 The mirror that this design replaced had W 4 um, L 4 um islands in the
 mirror row and every cascode gate on RBL, and its bench held the unit
 current at 5 uA. The sections below record its design, bench and figures as
-they were run on that cell (the runs of Section 8.2). Its output cascode ran
+they were run on that cell (the runs of Section 10.3). Its output cascode ran
 out of headroom at the column's own ff_cold full scale, and its cascode
 gates doubled the gate area on the bitline (design review, Section 3).
 
-7.1 Design
+9.1 Design
 ----------
 
-7.1.1 Output conductance and the load line
+9.1.1 Output conductance and the load line
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 In a plain mirror the diode sits at V_SD = V_SG, while the output sits at
@@ -242,7 +504,7 @@ of 0.041/V at the mid-scale V_SG and 0.032/V at the full-scale V_SG, at tt
 2.55 % extracted (ff_cold sample 13, 83 of 150 samples over 1 %, run R7),
 against the 1.0 % of row gain_err.
 
-7.1.2 Design attempts
+9.1.2 Design attempts
 ~~~~~~~~~~~~~~~~~~~~~
 
 Three ways of meeting gain_err were tried, and Table R2 gives the best figures
@@ -280,7 +542,7 @@ falls as the gate area of M1 and M2 grows. With L 2 um the worst sample
 exceeded 1 % for four seeds of five, and with L 3 um for three. With L 4 um
 it stayed between 0.65 % and 0.82 % over the five seeds.
 
-7.1.3 Choice and its cost
+9.1.3 Choice and its cost
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The cascoded mirror with M1 at W 4 um, L 4 um and a 16:4 cascode row of
@@ -306,10 +568,10 @@ The chosen mirror has four times the time constant of the starting point.
 The MAC-to-decision time is about three diode time constants plus the output
 pole and the comparator delay (Architecture, Section 7.3), so the diode node
 alone now takes about 63 ns at ss_hot, against the 50 ns of row t_mac_dec.
-This is the main risk of the design (Section 7.6).
+This is the main risk of the design (Section 9.6).
 
 
-7.2 Testbench
+9.2 Testbench
 -------------
 
 ``bench/readout_gain.sp`` sinks the bitline current from RBL with an ideal
@@ -352,7 +614,7 @@ run the bench with its title line replaced on an ideal stand-in mirror with
 known errors at the two cases.
 
 
-7.3 Hand calculation
+9.3 Hand calculation
 --------------------
 
 The drawn widths give exactly 4:1, so with equal islands the gain error is
@@ -408,15 +670,15 @@ from 0.41/V to 0.45/V. The mean of the two slopes predicts -0.371 %, against
 the cascode islands to the well at 125 C take the remaining 0.009 %.
 
 
-7.4 Simulated gain error
+9.4 Simulated gain error
 ------------------------
 
-7.4.1 Nominal
+9.4.1 Nominal
 ~~~~~~~~~~~~~
 
 Table R7 gives the nominal figures on the extracted netlist with wire
 resistance, as sign-off uses it (run R1). The largest error is at ss_hot full
-scale, where the output cascode runs short of headroom (Section 7.3). The
+scale, where the output cascode runs short of headroom (Section 9.3). The
 extraction with capacitance only (run R5) and the schematic (run R3) give
 gain_err_pct within 0.05 % of these at every corner.
 
@@ -433,16 +695,16 @@ gain_err_pct within 0.05 % of these at every corner.
    fs      1.20 V +0.078   -0.050    0.078        0.434    0.292
    ======= ====== ======== ========= ============ ======== =========
 
-7.4.2 Mismatch
+9.4.2 Mismatch
 ~~~~~~~~~~~~~~
 
 Table R8 gives 30 mismatch samples at each corner on the same netlist (run
 R2). Row gain_err is met, with the worst sample at 0.635 % (ss_hot sample 11)
 and 150 values from 0.041 % to 0.635 %. The stretch row gain_err_goal is
-missed by three ss_hot samples. The sign-off run with wire resistance (run S2)
+missed by three ss_hot samples. The sign-off run with wire resistance (run RS2)
 gave the same worst value and sample. With capacitance only the worst sample
 is 0.667 % (ss_hot sample 11, 150 values from 0.049 % to 0.667 %, six over
-0.5 %), in run R5 and in the sign-off run S1.
+0.5 %), in run R5 and in the sign-off run RS1.
 
 .. table:: Table R8: Gain error over 30 mismatch samples, extracted
 
@@ -462,7 +724,7 @@ The full-scale sigma of 0.13 % to 0.16 % is below the 0.27 % per mirror that
 the matching budget carries (Architecture, Section 7.2).
 
 
-7.4.3 Crossings
+9.4.3 Crossings
 ~~~~~~~~~~~~~~~
 
 The bench was run once, nominal and outside CI, at the two crossings of
@@ -483,7 +745,7 @@ at ss and -40 C, the lowest of any point run.
    ================== ====== ======== ========= ============ ======== =========
 
 
-7.5 Planted fault
+9.5 Planted fault
 -----------------
 
 The fault ``readout_finger_missized`` narrows output island XB1 from 4 um to
@@ -502,11 +764,11 @@ gives the figures on the extracted netlist of the patched layout (run R6).
    ================ ======== ========= ============= ==========
 
 The worst sample is ss_hot sample 11 with both extractions, and the sign-off
-run S1 caught the fault at 6.35 % there. The least of the 150 faulty
+run RS1 caught the fault at 6.35 % there. The least of the 150 faulty
 samples, 5.44 %, is more than five times the limit of gain_err.
 
 
-7.6 Risks
+9.6 Risks
 ---------
 
 The diode-node time constant of 20.9 ns at ss_hot (Table R3) threatens row
@@ -530,42 +792,75 @@ L 2 um mirror (run R12). The project's own stretch row gain_err_ports holds
 the same 1.0 % on the bench ``readout_gain_ports``, which feeds each mirror
 from 10 and 18 read ports of the bit cell, so the input follows each corner's
 own unit current. It is missed at ff_cold, where the nominal full-scale error
-is -1.22 % at 8.4 uA a unit and VM = 0.83 V (run P1), and the sign-off run S3
+is -1.22 % at 8.4 uA a unit and VM = 0.83 V (run P1), and the sign-off run RS3
 printed 1.72 % at ff_cold sample 28, with 30 of 150 samples over 1.0 %, all
 at ff_cold. The other four corners stay within 0.1 % nominal. The load
 resistor belongs to the column and is set there (design review, Section 3,
 fault 2).
 
 
-8 Runs
-======
+10 Runs
+=======
 
-8.1 Runs of the wide-swing mirror
----------------------------------
+10.1 Runs of the 2:1 mirror
+---------------------------
 
-The figures of Sections 1 to 6 come from the runs in Table 7, made from a
-copy of the project's root after ``make cells``, each with its own ``--out``
-folder.
+The figures of Sections 1 to 7 come from the runs in Table 8, made from the
+project's root or from a copy of it after ``make cells``, each
+``signoff sim`` with its own ``--out`` folder.
 
-.. table:: Table 7: Runs of the wide-swing mirror
+.. table:: Table 8: Runs of the 2:1 mirror
 
    === ================================================================ ============================================
    Run Command                                                          Netlist
    === ================================================================ ============================================
+   S1  ``signoff run signoff/cim_column.toml``                          every cell, DRC, LVS, PEX, rows and faults
+   A1  ``make antenna``                                                 layouts of every cell
    B1  ``signoff sim signoff/cim_column.toml cascode_bias --corner C    extracted, capacitance only
+       --samples 0``
+   C1  ``signoff sim signoff/cim_column.toml mirror_cout --corner tt    extracted, wire resistance
        --samples 0``
    G1  ``signoff sim signoff/cim_column.toml readout_gain --samples 0`` extracted, wire resistance
    G2  ``signoff sim signoff/cim_column.toml readout_gain               extracted, wire resistance
        --samples 30``
    G3  ``signoff sim signoff/cim_column.toml readout_gain --corner      extracted, wire resistance
        ff_cold --at rsh_rppd=286 --samples 0``
-   H1  ``signoff sim signoff/cim_column.toml readout_hand --schematic   schematic
-       --samples 0``
-   F1  ``signoff run signoff/cim_column.toml``                          extracted, with the fault
+   G4  as G3 with ``--samples 30``                                      extracted, wire resistance
+   H1  ``signoff sim signoff/cim_column.toml readout_hand --corner C    schematic
+       --schematic --samples 0``
+   F2  ``signoff sim signoff/cim_column.toml readout_gain --samples 0`` extracted, in a copy with the fault's patch
+       and ``--samples 30``                                             after ``make cells``
    === ================================================================ ============================================
 
-8.2 Runs of the self-cascoded mirror
-------------------------------------
+C stands for a corner. Run G2 gives the same samples as row gain_err in run
+S1, because both take the tool's fixed seeds.
+
+10.2 Runs of the wide-swing 4:1 mirror
+--------------------------------------
+
+The figures of Section 8 come from the runs in Table W7, made on the
+revision-3 cells at commit b4658d0 from a copy of the project's root after
+``make cells``, each with its own ``--out`` folder.
+
+.. table:: Table W7: Runs of the wide-swing mirror
+
+   === ================================================================ ============================================
+   Run Command                                                          Netlist
+   === ================================================================ ============================================
+   WB1 ``signoff sim signoff/cim_column.toml cascode_bias --corner C    extracted, capacitance only
+       --samples 0``
+   WG1 ``signoff sim signoff/cim_column.toml readout_gain --samples 0`` extracted, wire resistance
+   WG2 ``signoff sim signoff/cim_column.toml readout_gain               extracted, wire resistance
+       --samples 30``
+   WG3 ``signoff sim signoff/cim_column.toml readout_gain --corner      extracted, wire resistance
+       ff_cold --at rsh_rppd=286 --samples 0``
+   WH1 ``signoff sim signoff/cim_column.toml readout_hand --schematic   schematic
+       --samples 0``
+   WF1 ``signoff run signoff/cim_column.toml``                          extracted, with the fault
+   === ================================================================ ============================================
+
+10.3 Runs of the self-cascoded mirror
+-------------------------------------
 
 The figures above come from the runs in Table R10, all dated 2026-12-25. The
 signoff sim runs were made from the project's root, or from a scratch copy of
@@ -575,51 +870,51 @@ with PDK=ihp-sg13g2 and one thread each.
 
 .. table:: Table R10: Runs
 
-   === ================================================================ ============================================
-   Run Command                                                          Netlist
-   === ================================================================ ============================================
-   S1  ``signoff run signoff/cim_column.toml``                          extracted, capacitance only, with the fault
-   S2  ``signoff run signoff/cim_column.toml --only lvs,pex,spec``      extracted, wire resistance
-   R1  ``signoff sim signoff/cim_column.toml readout_gain               extracted, wire resistance
-       --samples 0``
-   R2  ``signoff sim signoff/cim_column.toml readout_gain               extracted, wire resistance
-       --samples 30``
-   R3  ``signoff sim signoff/cim_column.toml readout_gain               schematic
-       --schematic --samples 0``
-   R4  ``signoff sim signoff/cim_column.toml readout_gain               schematic
-       --schematic --samples 30 --seed S``, S from 0 to 4
-   R5  ``signoff sim signoff/cim_column.toml readout_gain               extracted, capacitance only, in a copy with
-       --samples 0``, then ``--samples 30``                             parasitics "c"
-   R6  ``signoff sim signoff/cim_column.toml readout_gain               extracted, in a copy with the fault's patch
-       --samples 0``, then ``--samples 30``                             and ``make cells``, parasitics "rc" and "c"
-   R7  ``signoff sim signoff/cim_column.toml readout_gain               extracted, capacitance only, in a copy of
-       --samples 30``                                                   commit 48c96ed (plain mirror) after
-                                                                        ``make cells``
-   R8  ``signoff sim signoff/cim_column.toml readout_gain               schematic of each attempt, in copies
-       --schematic --samples 0``, then ``--samples 30 --seed S``
-   R9  ``ngspice -b d_C_wW_lL.sp``, 105 decks                           plain mirror, W 3, 4, 5, 6, 8, 10 and 12 um,
-                                                                        L 2, 3 and 4 um, R_L 22.2, 25 and 28 kohm
-   R10 ``ngspice -b op_C.sp``, ``leak_C.sp``, ``m2_ss_hot.sp``,         schematic with XD and YD as ports
-       ``bulk_ss_hot.sp``
-   R11 ``ngspice -b tau_M.sp``                                          each mirror of Table R3
-   R12 ``ngspice -b col_C_M.sp``, ``col_ff_cold_probe.sp``              cascoded and plain W 4 um, L 2 um mirrors
-   R13 ``ngspice -b finger_gds.sp``                                     one W 4 um, L 2 um island
-   S3  ``signoff run signoff/cim_column.toml``                          extracted, wire resistance, with row
-                                                                        gain_err_ports
-   P1  ``signoff sim signoff/cim_column.toml readout_gain_ports         extracted, wire resistance
-       --samples 0``
-   X1  ``signoff sim signoff/cim_column.toml readout_gain               extracted, wire resistance
-       --corner ss_hot --at temp=-40 --samples 0``
-   X2  ``signoff sim signoff/cim_column.toml readout_gain               extracted, wire resistance
-       --corner ff_cold --at temp=125 --at vdd=1.08 --samples 0``
-   === ================================================================ ============================================
+   ==== ================================================================ ============================================
+   Run  Command                                                          Netlist
+   ==== ================================================================ ============================================
+   RS1  ``signoff run signoff/cim_column.toml``                          extracted, capacitance only, with the fault
+   RS2  ``signoff run signoff/cim_column.toml --only lvs,pex,spec``      extracted, wire resistance
+   R1   ``signoff sim signoff/cim_column.toml readout_gain               extracted, wire resistance
+        --samples 0``
+   R2   ``signoff sim signoff/cim_column.toml readout_gain               extracted, wire resistance
+        --samples 30``
+   R3   ``signoff sim signoff/cim_column.toml readout_gain               schematic
+        --schematic --samples 0``
+   R4   ``signoff sim signoff/cim_column.toml readout_gain               schematic
+        --schematic --samples 30 --seed S``, S from 0 to 4
+   R5   ``signoff sim signoff/cim_column.toml readout_gain               extracted, capacitance only, in a copy with
+        --samples 0``, then ``--samples 30``                             parasitics "c"
+   R6   ``signoff sim signoff/cim_column.toml readout_gain               extracted, in a copy with the fault's patch
+        --samples 0``, then ``--samples 30``                             and ``make cells``, parasitics "rc" and "c"
+   R7   ``signoff sim signoff/cim_column.toml readout_gain               extracted, capacitance only, in a copy of
+        --samples 30``                                                   commit 48c96ed (plain mirror) after
+                                                                         ``make cells``
+   R8   ``signoff sim signoff/cim_column.toml readout_gain               schematic of each attempt, in copies
+        --schematic --samples 0``, then ``--samples 30 --seed S``
+   R9   ``ngspice -b d_C_wW_lL.sp``, 105 decks                           plain mirror, W 3, 4, 5, 6, 8, 10 and 12 um,
+                                                                         L 2, 3 and 4 um, R_L 22.2, 25 and 28 kohm
+   R10  ``ngspice -b op_C.sp``, ``leak_C.sp``, ``m2_ss_hot.sp``,         schematic with XD and YD as ports
+        ``bulk_ss_hot.sp``
+   R11  ``ngspice -b tau_M.sp``                                          each mirror of Table R3
+   R12  ``ngspice -b col_C_M.sp``, ``col_ff_cold_probe.sp``              cascoded and plain W 4 um, L 2 um mirrors
+   R13  ``ngspice -b finger_gds.sp``                                     one W 4 um, L 2 um island
+   RS3  ``signoff run signoff/cim_column.toml``                          extracted, wire resistance, with row
+                                                                         gain_err_ports
+   P1   ``signoff sim signoff/cim_column.toml readout_gain_ports         extracted, wire resistance
+        --samples 0``
+   X1   ``signoff sim signoff/cim_column.toml readout_gain               extracted, wire resistance
+        --corner ss_hot --at temp=-40 --samples 0``
+   X2   ``signoff sim signoff/cim_column.toml readout_gain               extracted, wire resistance
+        --corner ff_cold --at temp=125 --at vdd=1.08 --samples 0``
+   ==== ================================================================ ============================================
 
 C stands for a corner and M for a mirror. The plain mirrors of runs R8, R9,
 R11 and R12 have eight diode and two output islands. The ngspice decks use
 the kit's cornerMOSlv sections with the temperature and VDD of each corner
 (Architecture, Section 2).
 
-The hand calculation of Section 4 comes from the deck below, one for each
+The hand calculation of Section 9.3 comes from the deck below, one for each
 corner. ``mirror_probe.spice`` holds the schematic of ``readout_mirror`` with
 XD and YD added as ports.
 

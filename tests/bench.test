@@ -9,6 +9,7 @@ namespace eval bench {
     variable tests [file dirname [file normalize [info script]]]
     variable deck [file join [file dirname $tests] bench readout_gain.sp]
     variable standin [file join $tests cases readout_standin.spice]
+    variable load [file join $tests cases load_pair_standin.spice]
     variable devices [lmap name {nmos_standin rppd_standin cascode_standin} {
         file join $tests cases $name.spice
     }]
@@ -16,22 +17,28 @@ namespace eval bench {
 
 testConstraint ngspice [expr {[auto_execok ngspice] ne ""}]
 
-# Runs a gain bench in its own folder on the stand-in, or on no mirror at
-# all when errors is empty, and returns the exit status and the figures.
-proc bench::run {name {errors {}} {mirror ""} {bench ""} {extra {}}} {
+# Runs the gain bench in its own folder on the stand-in mirror and load
+# pair, on no mirror at all when errors is empty, and on no load pair when
+# loads is none, and returns the exit status and the figures.
+proc bench::run {name {errors {}} {mirror ""} {loads ""}} {
     variable deck
     variable standin
+    variable load
     variable devices
-    set extra [concat $devices $extra]
     set source [expr {$mirror eq "" ? $standin : $mirror}]
-    set bench [expr {$bench eq "" ? $deck : $bench}]
+    set extra $devices
+    if {$loads eq ""} {
+        lappend extra $load
+    } elseif {$loads ne "none"} {
+        lappend extra $loads
+    }
     set folder [file join [tcltest::temporaryDirectory] bench $name]
     file delete -force $folder
     file mkdir $folder
 
     # The bench's first line is its title, so it is dropped and the wrapper
     # supplies its own.
-    set channel [open $bench r]
+    set channel [open $deck r]
     set text [read $channel]
     close $channel
     set body [string range $text [expr {[string first \n $text] + 1}] end]
@@ -116,6 +123,27 @@ test gain-garbled-mirror {garbled mirror, run fails and prints no figure} -const
 test gain-unit {unit current read from the port count} -constraints ngspice -body {
     bench::figure gain-unit {0.0 0.0} unit_ua
 } -match tolerance -result 5.0
+
+# ============================================================================
+# Load pair
+# ============================================================================
+
+test gain-load-sides {mid scale on the VM load, full scale on the VR load} -constraints ngspice -body {
+    lassign [bench::run load-sides {0.0 0.0}] failed figures
+    list $failed [format %.3f [dict get $figures vm_mid_v]] [format %.3f [dict get $figures vm_full_v]]
+} -result {0 0.192 0.320}
+
+test gain-no-load {no load_pair, run fails and prints no figure} -constraints ngspice -body {
+    lassign [bench::run no-load {0.1 0.1} "" none] failed figures
+    list $failed [dict exists $figures gain_err_pct]
+} -result {1 0}
+
+test gain-garbled-load {garbled load pair, run fails and prints no figure} -constraints ngspice -setup {
+    set garbled [makeFile ".subckt load_pair VM VR VSS\nRcompute VM VSS 6.4k\nBreference VR VSS I = ((\n.ends load_pair\n" garbled_load.spice]
+} -body {
+    lassign [bench::run garbled-load {0.1 0.1} "" $garbled] failed figures
+    list $failed [dict exists $figures gain_err_pct]
+} -result {1 0}
 
 # ============================================================================
 # Comparator offset and delay benches

@@ -39,11 +39,13 @@ The array's rows, drivers, read currents and write check are given in
 `doc/array.rst`. Its schematics are written by `tools/array_netlist.tcl`
 from the hand-written cells in `netlist/cim_leaf.spice`.
 
-The decision time of a schematic column built from these cells was
-studied at ss_hot before the column exists, and the study is given in
+The decision margin and decision time of a schematic column built from
+these cells were studied before the column exists, the margin at all five
+corners and the steps at ss_hot, and the study is given in
 `doc/decision_study.rst`. Its decks are written by
 `bench/study/decision_study.tcl` and run with
-`signoff sim bench/study/decision_study.toml BENCH --corner ss_hot --schematic`.
+`signoff sim bench/study/decision_study.toml BENCH --corner CORNER --schematic`,
+with a swept value such as the wake time given as `--at twake=300n`.
 
 ## 2 Library
 
