@@ -322,16 +322,7 @@ test load-bodies {six bodies of W 4.2 um and L 52 um} -body {
 } -result {6 {{4200 52000}}}
 
 test load-roles {D A B B A D with group labels} -body {
-    lmap body $bodies {
-        set texts {}
-        foreach label [dict get $layout labels] {
-            lassign $label layer x y text
-            if {[regexp {^(group|role)=} $text] && [magfile::inside [list $x $y] $body]} {
-                lappend texts $text
-            }
-        }
-        join [lsort $texts] " "
-    }
+    support::body_marks $layout $bodies
 } -result {{group=load role=D} {group=load role=A} {group=load role=B} {group=load role=B} {group=load role=A} {group=load role=D}}
 
 test load-ports {ports labelled on Metal2} -body {

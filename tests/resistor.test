@@ -284,22 +284,8 @@ set marked_folder [support::generate $script]
 set marked [magfile::read [file join $marked_folder build mag rppd_marked.mag]]
 set marked_bodies [lsort -integer -index 0 [magfile::layer_rects $marked ppolyres]]
 
-# Label texts inside each body, left to right.
-proc body_marks {layout bodies} {
-    lmap body $bodies {
-        set texts {}
-        foreach label [dict get $layout labels] {
-            lassign $label layer x y text
-            if {[regexp {^(group|role)=} $text] && [magfile::inside [list $x $y] $body]} {
-                lappend texts $text
-            }
-        }
-        lsort $texts
-    }
-}
-
 test marked-roles {group and role on every body, dummies included} -body {
-    body_marks $marked $marked_bodies
+    support::body_marks $marked $marked_bodies
 } -result {{group=load role=D} {group=load role=A} {group=load role=B} {group=load role=B} {group=load role=A} {group=load role=D}}
 
 test marked-centre {marks at the centre of each body} -body {

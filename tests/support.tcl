@@ -213,3 +213,17 @@ proc support::centroid {islands role} {
     }
     return [list [expr {$x / (2.0 * $count)}] [expr {$y / (2.0 * $count)}]]
 }
+
+# Group and role label texts inside each body, sorted, body by body.
+proc support::body_marks {layout bodies} {
+    lmap body $bodies {
+        set texts {}
+        foreach label [dict get $layout labels] {
+            lassign $label layer x y text
+            if {[regexp {^(group|role)=} $text] && [magfile::inside [list $x $y] $body]} {
+                lappend texts $text
+            }
+        }
+        lsort $texts
+    }
+}

@@ -404,6 +404,39 @@ proc lde::head_sides {box heads} {
     return [lsort -unique $sides]
 }
 
+# Items in order of their position across the row.
+proc lde::by_position {items} {
+    lsort -command {apply {{a b} {
+        expr {[dict get $a position] - [dict get $b position]}}}} $items
+}
+
+# Dummies at the low and high end of a row, from its items in order.
+proc lde::end_dummies {row} {
+    set roles [join [lmap item $row {expr {[dict get $item role] eq "D" ? "D" : "M"}}] ""]
+    regexp {^(D*)} $roles -> low
+    regexp {(D*)$} $roles -> high
+    return [list [string length $low] [string length $high] [string match *M* $roles]]
+}
+
+# Members of a group other than dummies, against the list for the cell.
+# Returns the members and appends to the caller's violations.
+proc lde::matched_members {group items expected cell violations_var} {
+    upvar 1 $violations_var violations
+    set matched [lmap item $items {
+        if {[dict get $item role] eq "D"} continue
+        set item
+    }]
+    if {[llength $matched] < 2} {
+        error "group $group has [llength $matched] member, two or more are needed"
+    }
+    if {![dict exists $expected $group]} {
+        lappend violations "group $group is not in the list for $cell"
+    } elseif {[llength $matched] != [dict get $expected $group]} {
+        lappend violations "group $group has [llength $matched] members, the list gives [dict get $expected $group]"
+    }
+    return $matched
+}
+
 # Rows of resistor segments, each the segments of one axis whose spans
 # along the current overlap, in order across the current.
 proc lde::resistor_rows {segments} {
@@ -430,10 +463,7 @@ proc lde::resistor_rows {segments} {
             lappend rows $row
         }
     }
-    return [lmap row $rows {
-        lsort -command {apply {{a b} {
-            expr {[dict get $a position] - [dict get $b position]}}}} $row
-    }]
+    return [lmap row $rows {by_position $row}]
 }
 
 # ============================================================================
@@ -739,18 +769,7 @@ proc lde::check {path groups_path work} {
     }
     set rows {}
     dict for {group list} $found_groups {
-        set matched [lmap member $list {
-            if {[dict get $member role] eq "D"} continue
-            set member
-        }]
-        if {[llength $matched] < 2} {
-            error "group $group has [llength $matched] member, two or more are needed"
-        }
-        if {![dict exists $expected $group]} {
-            lappend violations "group $group is not in the list for $cell"
-        } elseif {[llength $matched] != [dict get $expected $group]} {
-            lappend violations "group $group has [llength $matched] members, the list gives [dict get $expected $group]"
-        }
+        set matched [matched_members $group $list $expected $cell violations]
 
         # dummies at each row end
         set bands [dict create]
@@ -759,14 +778,8 @@ proc lde::check {path groups_path work} {
         }
         set ends [dict create]
         dict for {band row} $bands {
-            set row [lsort -integer -command {apply {{a b} {
-                expr {[dict get $a position] - [dict get $b position]}}}} $row]
-            set roles [join [lmap member $row {expr {[dict get $member role] eq "D" ? "D" : "M"}}] ""]
-            regexp {^(D*)} $roles -> low
-            regexp {(D*)$} $roles -> high
-            set low [string length $low]
-            set high [string length $high]
-            if {![string match *M* $roles]} {
+            lassign [end_dummies [by_position $row]] low high any_member
+            if {!$any_member} {
                 continue
             }
             lassign $band axis from to
@@ -835,18 +848,7 @@ proc lde::check {path groups_path work} {
     # resistor groups
     set segment_rows {}
     dict for {group list} $segment_groups {
-        set matched [lmap segment $list {
-            if {[dict get $segment role] eq "D"} continue
-            set segment
-        }]
-        if {[llength $matched] < 2} {
-            error "group $group has [llength $matched] member, two or more are needed"
-        }
-        if {![dict exists $expected $group]} {
-            lappend violations "group $group is not in the list for $cell"
-        } elseif {[llength $matched] != [dict get $expected $group]} {
-            lappend violations "group $group has [llength $matched] members, the list gives [dict get $expected $group]"
-        }
+        matched_members $group $list $expected $cell violations
 
         # Members are counted from their labels, and a segment that could
         # not be measured is left out of the rows and limits below.
@@ -861,15 +863,11 @@ proc lde::check {path groups_path work} {
         # dummies at each row end
         set ends [dict create]
         foreach row [resistor_rows $list] {
-            set roles [join [lmap segment $row {expr {[dict get $segment role] eq "D" ? "D" : "M"}}] ""]
-            regexp {^(D*)} $roles -> low
-            regexp {(D*)$} $roles -> high
-            set low [string length $low]
-            set high [string length $high]
+            lassign [end_dummies $row] low high any_member
             foreach segment $row {
                 dict set ends [dict get $segment body_index] "$low/$high"
             }
-            if {![string match *M* $roles]} {
+            if {!$any_member} {
                 continue
             }
             set axis [dict get [lindex $row 0] axis]
