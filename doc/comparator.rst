@@ -16,8 +16,8 @@ cell was designed and first measured behind the read-out of revision 2 of
 the plan, the self-cascoded mirror with R_L of about 20 kohm (rppd W 2.4
 um, L 172 um). Revision 3 brought the wide-swing mirror with its cascode
 bias and R_L of about 13 kohm (W 1 um, L 51 um). Revision 4 brought the
-8:4 mirror with a stiffer cascode bias and R_L of about 6.5 kohm, one load
-of ``load_pair`` each (two rppd segments of W 4.2 um, L 52 um in series).
+8:4 mirror with a stiffer cascode bias and R_L of 6.45 kohm at tt (run
+C2), one load of ``load_pair`` each (two rppd segments of W 4.2 um, L 52 um in series).
 The benches now use the revision-4 read-out; Section 5.5 gives the offset
 and delay measured with it and Section 5.4 those with revision 3. The other
 figures of Sections 5 and 6 come from the runs of revision 2 and were not
@@ -387,9 +387,9 @@ The delay at 1.5 mV with the new common mode (run D4) is 3.99 ns rising and
 -------------------------------------------------
 
 Table 6b gives offset_mv over 20 samples per corner on the extracted
-netlist with the 8:4 mirror, its stiffer cascode bias and R_L of about
-6.5 kohm, one load of ``load_pair`` per input (run S7). The nominal column
-is the run without mismatch.
+netlist with the 8:4 mirror, its stiffer cascode bias and R_L of 6.45
+kohm at tt (run C2), one load of ``load_pair`` per input (run S7). The
+nominal column is the run without mismatch.
 
 .. table:: Table 6b: Offset per corner with the revision-4 read-out, extracted, 20 samples
 

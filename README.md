@@ -17,7 +17,7 @@ The cells signed off so far are listed below.
 |---|---|---|
 | readout_mirror | 2:1 wide-swing cascoded PMOS read-out mirror of the column, ports RBL, OUT, VB, VDD | mirror row 8:4 of W 8 um, L 3 um islands with gates on RBL, cascode row 16:8 of W 12 um, L 0.6 um islands with gates on VB, two dummies at each end of each row |
 | cascode_bias | bias VB of the read-out cascodes, ports VDD, VB, VSS | diode-connected PMOS W 10 um, L 8 um over an rppd resistor of 6 segments of W 1 um, L 13 um (about 20 kohm) with dummy ends, PMOS decoupling capacitor |
-| load_pair | matched load resistors R_L of the read-out, VM and VR to VSS, ports VM, VR, VSS | one rppd row D A B B A D of W 4.2 um, L 52 um segments, each load two segments in series (about 6.5 kohm at tt) |
+| load_pair | matched load resistors R_L of the read-out, VM and VR to VSS, ports VM, VR, VSS | one rppd row D A B B A D of W 4.2 um, L 52 um segments, each load two segments in series (6.45 kohm at tt, Read-out mirror gain, run C1) |
 | mirror_1to4 | 1:4 PMOS library mirror, ports IN, OUT, VDD | 2:8 of W 4 um, L 2 um islands, two dummies at each end |
 | sense_comparator | PMOS-input StrongARM comparator with a NOR hold latch, ports INP, INN, CLK, DOUT, VDD, VSS | input pair of 8 + 8 W 16 um, L 0.55 um islands (ABBA four times), latch pairs of 2 + 2 W 8 um islands, switch rows, two dummies at each end of each matched row |
 | cim_array | compute and reference columns of 16 data rows, 4 pedestal rows, the half cell and edge rows, with row drivers and the write driver | 8T bit cells and replicas whose read ports are upright W 0.4 um, L 4 um islands, one stack per device and column, closed by the edge rows |
