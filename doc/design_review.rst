@@ -135,13 +135,15 @@ The 1:4 mirror of the requirements stays in the library as ``mirror_1to4``
 
 Four further cases were raised against revision 2 by reading the plan and the
 specification, in the issue "Cases from a second review of the plan". The
-column, the comparator and the layout check are not built yet, so no circuit
-simulation of them is possible now, and none was run. Each case was checked
-instead by the shortest means that serves: arithmetic on the budgets of the
-architecture, a hand estimate, the definition of the check and a numeric Monte
-Carlo. The scratch Python scripts named below were run with Python 3.11 and
-numpy 2.4.6 and are not kept in the repository. Every case holds for the plan.
-Table 2 gives the check and the status of each case.
+column, the comparator and the layout check were not built then, so no
+circuit simulation of them was possible, and none was run. Each case was
+checked instead by the shortest means that serves: arithmetic on the budgets
+of the architecture, a hand estimate, the definition of the check and a
+numeric Monte Carlo. The arithmetic, the estimates and the Monte Carlo are
+done by the Python scripts in ``tools/review/``, and the two-pole step of
+Section 2.2 is simulated a second time by an ngspice deck. Section 2.5 lists
+them with their commands and runs. Every case holds for the plan. Table 2
+gives the check and the status of each case.
 
 .. table:: Table 2: Cases against revision 2
 
@@ -149,12 +151,13 @@ Table 2 gives the check and the status of each case.
    | No. | Case                           | Check                      | Holds      | Status                     |
    +=====+================================+============================+============+============================+
    | 1   | Decision time ends at a        | Error rate and single-pole | yes        | not built yet              |
-   |     | nominal 1.5 mV, so the strobe  | settling, case1_strobe.py  |            | (mac_decision bench,       |
-   |     | leaves 1.4 sigma               |                            |            | sequencer strobe)          |
+   |     | nominal 1.5 mV, so the strobe  | settling, strobe_error.py  |            | (mac_decision bench,       |
+   |     | leaves 1.4 sigma               | (run R1)                   |            | sequencer strobe)          |
    +-----+--------------------------------+----------------------------+------------+----------------------------+
    | 2   | Comparator offset measured     | Hand estimate of R_L C_in, | yes, as a  | built, the bench drives    |
-   |     | without the source resistance  | case2_input_pole.py        | bench gap  | both inputs through R_L    |
-   |     | of the column                  |                            |            | (Section 4)                |
+   |     | without the source resistance  | input_pole.py and          | bench gap  | both inputs through R_L    |
+   |     | of the column                  | two_pole.py (runs R2, R3   |            | (Section 4)                |
+   |     |                                | and R5)                    |            |                            |
    +-----+--------------------------------+----------------------------+------------+----------------------------+
    | 3   | Layout check passes a group    | Reading of the definition  | yes        | built, the check compares  |
    |     | that has lost all its labels   | of the check, no program   |            | every cell with a list of  |
@@ -163,7 +166,8 @@ Table 2 gives the check and the status of each case.
    |     |                                |                            |            | 4)                         |
    +-----+--------------------------------+----------------------------+------------+----------------------------+
    | 4   | Worst case taken within each   | Monte Carlo,               | yes        | not built yet (mac_margin  |
-   |     | sample before the statistic    | case4_margin.py            |            | bench)                     |
+   |     | sample before the statistic    | margin_statistic.py (run   |            | bench)                     |
+   |     |                                | R4)                        |            |                            |
    +-----+--------------------------------+----------------------------+------------+----------------------------+
 
 2.1 Decision time and strobe placement
@@ -179,9 +183,9 @@ leaves 1.38 sigma. The check strobe of ``mac_decision`` and the conversions of
 ``mac_transfer`` run without mismatch, so both pass all the same. The case
 holds.
 
-The error probability is the normal tail Q(V / 1.09 mV), computed by the
-scratch script ``case1_strobe.py``. Table 3 gives it at three levels of the
-nominal VM - VR at the strobe.
+The error probability is the normal tail Q(V / 1.09 mV), computed by
+``strobe_error.py`` (run R1). Table 3 gives it at three levels of the nominal
+VM - VR at the strobe.
 
 .. table:: Table 3: Wrong decisions against strobe level, ss_hot, full scale
 
@@ -195,7 +199,7 @@ nominal VM - VR at the strobe.
    | 4.70 mV, fully settled                 | 4.31              | 8.1e-6          |
    +----------------------------------------+-------------------+-----------------+
 
-The settling cost was estimated by the same script for the case (15, 15) to
+The settling cost was estimated by the same run for the case (15, 15) to
 (16, 15) at ss_hot, in which VM - VR swings from -4.7 mV to +4.7 mV, with the
 single 7 ns pole of the Architecture, Section 7.3. The nominal difference
 reaches 1.5 mV after 7.5 ns (1.08 tau) and 4.41 mV after 24.4 ns (3.48 tau),
@@ -224,8 +228,8 @@ mirror output. R_L is 0.8 V / (18 x 8 uA / 4) = 22.2 kohm (Architecture,
 Section 5.3). A 40 um2 input gate per side at 17.5 fF/um2 holds 0.70 pF of
 oxide, and two thirds of it in saturation. Table 4 gives the resulting time
 constants and the part of a disturbance left after the 1 ns strobe spacing of
-the bench and after a 30 ns step period, computed by the scratch script
-``case2_input_pole.py``.
+the bench and after a 30 ns step period. These figures, R_L and the gate
+capacitance are computed by ``input_pole.py`` (run R2).
 
 .. table:: Table 4: Comparator input pole through R_L
 
@@ -245,7 +249,7 @@ sides is an input offset that the planned bench cannot see, and the column
 transients that would see it run without mismatch (Architecture, Section 7.6).
 The size of the kickback depends on the pair and its tail, which are not
 drawn, so the 2 mV error that the case puts forward (a 0.2 V push differing by
-1 % between the sides) is neither confirmed nor ruled out. The case holds as a
+1 % between the sides, run R2) is neither confirmed nor ruled out. The case holds as a
 gap of the bench.
 
 The pair sits near threshold in the reset phase, where its gate capacitance is
@@ -254,7 +258,8 @@ of the Architecture allows a few nanoseconds for this pole. With both poles at
 their upper values, the case of Section 2.1 reaches 4.41 mV after 47.0 ns with
 the 10.4 ns input pole and after 63.5 ns with the 15.6 ns one, before the
 clock-to-DOUT delay, against the 50 ns of t_mac_dec (two-pole step response,
-scratch script ``two_pole.py``). This is an open risk of t_mac_dec at ss_hot
+``two_pole.py``, run R3). A transient of two buffered RC poles gives the same
+times within 0.01 ns (run R5). This is an open risk of t_mac_dec at ss_hot
 until the comparator is drawn. A smaller input pair shortens the pole but
 raises the offset, so the pair must be sized against comp_offset and t_mac_dec
 together.
@@ -301,18 +306,11 @@ threshold cases, and dec_margin takes mean less three sigma of that figure
 over 20 samples (Architecture, Sections 8 and 9.1). A relative gain error d of
 the two mirrors adds to the margin of (16, 15) and takes from that of (15,
 15), so the figure of a sample is S - abs(d), which is not normally
-distributed. The scratch script ``case4_margin.py`` draws d (seed 1, 10^6
-draws) and compares the statistic of that figure with the statistic of a
-single case. Its core is the following.
-
-.. code-block:: python
-
-   rng = numpy.random.default_rng(1)
-   d = rng.normal(0.0, sigma, 1_000_000)
-   worst = numpy.minimum(S + d, S - d)
-   figure = worst.mean() - 3 * worst.std()
-
-Table 5 gives the results for S = 4.7 mV, at the 1.2 mV sigma of the case and
+distributed. ``margin_statistic.py`` (run R4) draws d from a normal
+generator seeded with 1 for each sigma, 10^6 draws, takes the lower of S + d
+and S - d in every draw, and compares the mean less three standard deviations
+of that figure with the same statistic of the single case S + d over the same
+draws. Table 5 gives the results for S = 4.7 mV, at the 1.2 mV sigma of the case and
 at the 0.97 mV read-out sigma of the budget (Architecture, Section 7.2).
 
 .. table:: Table 5: Margin statistic, S = 4.7 mV, 10^6 draws
@@ -327,18 +325,71 @@ at the 0.97 mV read-out sigma of the budget (Architecture, Section 7.2).
    +---------+--------------+--------------+----------------+----------------+
 
 The worst-of-pair figure has a mean of S - 0.80 sigma and a spread of 0.60
-sigma, so its mean less three sigma is S - 2.60 sigma. At 1.2 mV it reads 1.58
-mV and passes the 1.5 mV limit, while each decision taken alone has 1.10 mV
-and fails. The budget point of the plan passes both ways, but the row as
+sigma, so its mean less three sigma is S - 2.60 sigma. These agree with the
+folded normal distribution, whose mean is S - 0.798 sigma and whose spread is
+0.603 sigma (S - 2.61 sigma for the statistic), which the same run prints. At
+1.2 mV the statistic reads 1.575 mV and passes the 1.5 mV limit, while each
+decision taken alone has 1.105 mV and fails. Before the rerun this paragraph
+gave these two as 1.58 mV and 1.10 mV, which do not round from Table 5 (the
+run prints 1.5749 mV and 1.1053 mV), so they now follow the table. The budget point of the plan passes both ways, but the row as
 planned passes any read-out sigma up to 1.23 mV, while a single decision meets
-the limit only up to 1.07 mV, so read-outs between the two pass a row that
-each decision misses. The case holds.
+the limit only up to 1.07 mV (run R4, from the closed form), so read-outs
+between the two pass a row that each decision misses. The case holds.
 
 ``margin_mv`` is the signed margin of one fixed case per corner, the case
 with the lowest margin in the nominal run at that corner, taken in every
 sample of that corner. The other cases are printed as separate figures
 named by their case. The rule is carried by the ``mac_margin`` bench, which
 is not built yet.
+
+
+2.5 Scripts and runs
+--------------------
+
+The figures of Sections 2.1, 2.2 and 2.4 were first computed by scratch
+scripts that were not kept. The scripts of ``tools/review/`` were written
+again from this section's text and take its values as their defaults, so
+each run in Table 5a is the command alone, from the project's root. They
+were rerun with Python 3.11.7 and NumPy 2.4.6, and every figure of the
+section came out as printed before, apart from the two of Section 2.4 that
+did not round from Table 5. Only ``margin_statistic.py`` needs NumPy. The
+inputs that the scripts take from the Architecture are the total sigma of
+1.09 mV and the read-out sigma of 0.97 mV at full scale at ss_hot (Section
+7.2), the 7 ns diode pole (Section 7.3), and V_FS, the unit current, the port
+count and the mirror ratio behind R_L (Section 5.3).
+
+.. table:: Table 5a: Runs of the cases against revision 2
+
+   +-----+-----------------------------------------------+------------------------------------------+
+   | Run | Command                                       | Figures                                  |
+   +=====+===============================================+==========================================+
+   | R1  | ``python3 tools/review/strobe_error.py``      | Table 3, and the times to 1.5 mV and     |
+   |     |                                               | 4.41 mV on one 7 ns pole (Section 2.1)   |
+   +-----+-----------------------------------------------+------------------------------------------+
+   | R2  | ``python3 tools/review/input_pole.py``        | R_L, Table 4 and the 2 mV kickback error |
+   |     |                                               | (Section 2.2)                            |
+   +-----+-----------------------------------------------+------------------------------------------+
+   | R3  | ``python3 tools/review/two_pole.py``          | 46.99 ns and 63.51 ns to 4.41 mV behind  |
+   |     |                                               | the 10.4 ns and 15.6 ns input poles      |
+   |     |                                               | (Section 2.2)                            |
+   +-----+-----------------------------------------------+------------------------------------------+
+   | R4  | ``python3 tools/review/margin_statistic.py``  | Table 5, the coefficients of the folded  |
+   |     |                                               | normal and the sigma limits (Section     |
+   |     |                                               | 2.4)                                     |
+   +-----+-----------------------------------------------+------------------------------------------+
+   | R5  | ``ngspice -b bench/review/two_pole.sp``       | 46.9943 ns and 63.5087 ns for the runs   |
+   |     |                                               | of R3, and 37.2592 ns with two equal 7   |
+   |     |                                               | ns poles (37.26 ns by the script)        |
+   +-----+-----------------------------------------------+------------------------------------------+
+
+The tests in ``tests/review.test``, run by ``make test``, hold each script to
+the figures of this section at the precision printed here. They also compare
+the single-pole times with tau ln(2S / (S - V)), the draws with the folded
+normal, and the script's two-pole times with run R5. A level just below the
+swing must be reached and one just past it must fail, the statistic must lie
+on the right side of 1.5 mV at 0.005 mV either side of the single-case sigma
+limit and 0.01 mV either side of the pair's, and garbled or missing values
+must fail.
 
 
 3 Review of the self-cascoded read-out mirror

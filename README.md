@@ -93,7 +93,10 @@ The commands below serve the project.
 | `make lde` | runs `tools/lde_check.tcl` on every generated layout and fails when a cell reports a violation or the check cannot run |
 | `make antenna` | runs the kit's antenna deck on every layout, one run folder per cell in `build/antenna/`, and fails on any marker or unreadable report |
 
-The tools needed are Magic, KLayout, ngspice, Tcl with tcltest, and
+The tools needed are Magic, KLayout, ngspice, Tcl with tcltest, Python 3
+with NumPy for the scripts behind the design review's cases (`make test`
+runs them with `$PYTHON_EXE`, or `python3` where that is unset, and
+`.ci/run` installs NumPy from PyPI where that Python lacks it), and
 `signoff`, the project's sign-off command, which runs the kit's DRC, LVS,
 extraction and the specification's benches. Only a run whose last line is
 `SIGNOFF PASS` is signed off. Items not yet met are listed with their
@@ -109,8 +112,8 @@ The repository is laid out as follows.
 | `lib/` | generator library |
 | `cells/` | generator scripts of the signed-off cells |
 | `netlist/` | schematics for LVS and benches, written apart from the layout generators (the array netlists by `tools/array_netlist.tcl`) |
-| `bench/` | ngspice decks of the specification's benches, and in `bench/study/` the generated decks of the decision-time study |
+| `bench/` | ngspice decks of the specification's benches, in `bench/study/` the generated decks of the decision-time study, and in `bench/review/` the two-pole deck of the design review |
 | `signoff/` | sign-off configuration, locked limits, pending list |
-| `tools/` | layout reader, layout check of matched groups, array netlist writer, antenna marker count, coupling balance of mirror net pairs |
+| `tools/` | layout reader, layout check of matched groups, array netlist writer, antenna marker count, coupling balance of mirror net pairs, and in `tools/review/` the Python scripts behind the figures of the design review's cases against revision 2 |
 | `tests/` | tcltest files, own cases in `tests/cases/`, fault patches in `tests/faults/` |
 | `doc/` | reports and the design review table |
