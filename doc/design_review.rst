@@ -310,8 +310,9 @@ distributed. ``margin_statistic.py`` (run R4) draws d from a normal
 generator seeded with 1 for each sigma, 10^6 draws, takes the lower of S + d
 and S - d in every draw, and compares the mean less three standard deviations
 of that figure with the same statistic of the single case S + d over the same
-draws. Table 5 gives the results for S = 4.7 mV, at the 1.2 mV sigma of the case and
-at the 0.97 mV read-out sigma of the budget (Architecture, Section 7.2).
+draws. Table 5 gives the results for S = 4.7 mV, at the 1.2 mV sigma of the
+case and at the 0.97 mV read-out sigma of the budget (Architecture, Section
+7.2).
 
 .. table:: Table 5: Margin statistic, S = 4.7 mV, 10^6 draws
 
@@ -330,11 +331,11 @@ folded normal distribution, whose mean is S - 0.798 sigma and whose spread is
 0.603 sigma (S - 2.61 sigma for the statistic), which the same run prints. At
 1.2 mV the statistic reads 1.575 mV and passes the 1.5 mV limit, while each
 decision taken alone has 1.105 mV and fails. Before the rerun this paragraph
-gave these two as 1.58 mV and 1.10 mV, which do not round from Table 5 (the
-run prints 1.5749 mV and 1.1053 mV), so they now follow the table. The budget point of the plan passes both ways, but the row as
-planned passes any read-out sigma up to 1.23 mV, while a single decision meets
-the limit only up to 1.07 mV (run R4, from the closed form), so read-outs
-between the two pass a row that each decision misses. The case holds.
+gave these two rounded to 1.58 mV and 1.10 mV, and they now follow Table 5.
+The budget point of the plan passes both ways, but the row as planned passes
+any read-out sigma up to 1.23 mV, while a single decision meets the limit
+only up to 1.07 mV (run R4, from the closed form), so read-outs between the
+two pass a row that each decision misses. The case holds.
 
 ``margin_mv`` is the signed margin of one fixed case per corner, the case
 with the lowest margin in the nominal run at that corner, taken in every
@@ -352,7 +353,7 @@ again from this section's text and take its values as their defaults, so
 each run in Table 5a is the command alone, from the project's root. They
 were rerun with Python 3.11.7 and NumPy 2.4.6, and every figure of the
 section came out as printed before, apart from the two of Section 2.4 that
-did not round from Table 5. Only ``margin_statistic.py`` needs NumPy. The
+now follow Table 5. Only ``margin_statistic.py`` needs NumPy. The
 inputs that the scripts take from the Architecture are the total sigma of
 1.09 mV and the read-out sigma of 0.97 mV at full scale at ss_hot (Section
 7.2), the 7 ns diode pole (Section 7.3), and V_FS, the unit current, the port
