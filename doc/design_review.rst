@@ -249,8 +249,8 @@ sides is an input offset that the planned bench cannot see, and the column
 transients that would see it run without mismatch (Architecture, Section 7.6).
 The size of the kickback depends on the pair and its tail, which are not
 drawn, so the 2 mV error that the case puts forward (a 0.2 V push differing by
-1 % between the sides, run R2) is neither confirmed nor ruled out. The case holds as a
-gap of the bench.
+1 % between the sides, run R2) is neither confirmed nor ruled out. The case
+holds as a gap of the bench.
 
 The pair sits near threshold in the reset phase, where its gate capacitance is
 lower, so Table 4 gives upper values for tracking between strobes. Section 7.3
