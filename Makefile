@@ -7,9 +7,9 @@ MAGIC   := magic -dnull -noconsole -rcfile $(MAGICRC)
 CELLS   := readout_mirror mirror_1to4 sense_comparator cim_array cim_array_trim cascode_bias load_pair
 CONFIG  := signoff/cim_column.toml
 
-.PHONY: all cells test lde signoff antenna clean
+.PHONY: all cells model test lde signoff antenna clean
 
-all: cells lde signoff
+all: cells model lde signoff
 
 # ============================================================================
 # Layouts
@@ -25,6 +25,23 @@ cells:
 		$(MAGIC) cells/$$cell.tcl </dev/null >build/log/$$cell.log 2>&1 || { cat build/log/$$cell.log; exit 1; }; \
 		test -s build/gds/$$cell.gds || { echo "no GDS for $$cell"; cat build/log/$$cell.log; exit 1; }; \
 	done
+
+# ============================================================================
+# Sequencer model
+# ============================================================================
+
+# One d_cosim model per column height, rows16 for cim_column and rows4 for
+# cim_column_trim. vlnggen exits 0 when Verilator fails, so the library
+# itself is checked.
+model: build/cosim/rows16/cim_sequencer.so build/cosim/rows4/cim_sequencer.so
+
+build/cosim/rows%/cim_sequencer.so: rtl/cim_sequencer.v
+	@echo "model rows$*"
+	@rm -rf build/cosim/rows$*
+	@mkdir -p build/cosim/rows$*
+	@cd build/cosim/rows$* && ngspice vlnggen -- -GROWS=$* ../../../rtl/cim_sequencer.v \
+		>build.log 2>&1 || { cat build.log; exit 1; }
+	@test -s $@ || { cat build/cosim/rows$*/build.log; echo "model: no $@"; exit 1; }
 
 # ============================================================================
 # Checks

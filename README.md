@@ -47,6 +47,12 @@ corners and the steps at ss_hot, and the study is given in
 `signoff sim bench/study/decision_study.toml BENCH --corner CORNER --schematic`,
 with a swept value such as the wake time given as `--at twake=300n`.
 
+The sequencer and result counter `rtl/cim_sequencer.v` writes the weights,
+raises PED and HALF, waits t_wake, steps RWLR under EQ and CLK and counts
+the decisions. It is tested stand-alone with Icarus in `make test`, and
+`make model` compiles it for ngspice's d_cosim. Its ports, timing, node
+order in d_cosim and tests are given in `doc/sequencer.rst`.
+
 ## 2 Library
 
 The generators live in `lib/` as the Tcl package `venda`, which Magic loads
@@ -88,12 +94,14 @@ The commands below serve the project.
 
 | Command | Action |
 |---|---|
-| `make` | generates every layout into `build/`, runs the layout check of matched groups and runs `signoff run signoff/cim_column.toml` |
+| `make` | generates every layout into `build/`, builds the sequencer's d_cosim models, runs the layout check of matched groups and runs `signoff run signoff/cim_column.toml` |
+| `make model` | builds the d_cosim models of the sequencer with `ngspice vlnggen`, `build/cosim/rows16/cim_sequencer.so` for cim_column and `build/cosim/rows4/cim_sequencer.so` for cim_column_trim |
 | `make test` | runs the project's own tests and ends with a line `N passed, N failed` |
 | `make lde` | runs `tools/lde_check.tcl` on every generated layout and fails when a cell reports a violation or the check cannot run |
 | `make antenna` | runs the kit's antenna deck on every layout, one run folder per cell in `build/antenna/`, and fails on any marker or unreadable report |
 
-The tools needed are Magic, KLayout, ngspice, Tcl with tcltest, Python 3
+The tools needed are Magic, KLayout, ngspice, Tcl with tcltest, Icarus
+Verilog, Verilator with g++ and Yosys for the sequencer, Python 3
 with NumPy for the scripts behind the design review's cases (`make test`
 runs them with `$PYTHON_EXE`, or `python3` where that is unset, and
 `.ci/run` installs NumPy from PyPI where that Python lacks it), and
@@ -112,7 +120,8 @@ The repository is laid out as follows.
 | `lib/` | generator library |
 | `cells/` | generator scripts of the signed-off cells |
 | `netlist/` | schematics for LVS and benches, written apart from the layout generators (the array netlists by `tools/array_netlist.tcl`) |
-| `bench/` | ngspice decks of the specification's benches, in `bench/study/` the generated decks of the decision-time study, and in `bench/review/` the two-pole deck of the design review |
+| `rtl/` | sequencer and result counter in Verilog, with its Icarus testbench |
+| `bench/` | ngspice decks of the specification's benches, in `bench/study/` the generated decks of the decision-time study, in `bench/review/` the two-pole deck of the design review, and in `bench/sequencer/` the d_cosim deck of the sequencer model |
 | `signoff/` | sign-off configuration, locked limits, pending list |
 | `tools/` | layout reader, layout check of matched groups, array netlist writer, antenna marker count, coupling balance of mirror net pairs, and in `tools/review/` the Python scripts behind the figures of the design review's cases against revision 2 |
 | `tests/` | tcltest files, own cases in `tests/cases/`, fault patches in `tests/faults/` |
