@@ -303,59 +303,68 @@ The adc_bridge has a default delay of 1 ns, a whole clock cycle, so the
 deck sets rise_delay and fall_delay to 10 ps. The model's own output delay
 is set to 10 ps as well.
 
-4.4 Deck
---------
+4.4 Decks
+---------
 
 ``bench/sequencer/sequencer_cosim.sp`` runs the 16-row model from the
 project root with a behavioural column and no transistors. Each compute
-cell is a flip-flop that takes DIN at the rise of its WWL. Two
-B-sources give n and k in volts, and the comparator is an adc_bridge on
-their difference with its threshold at +0.5 V, so DOUT = 1 means
-n > k + 1/2. A flip-flop clocked by CLK holds it, and it returns to the
-model through dac_bridge and adc_bridge as the column's DOUT will. The
-patterns are asymmetric, so a reversed bus changes a figure: weights
-0x0002 are written from an idle column, 0x00FF is converted (n = 1) with
-enable rising with the request, row 1 is read back, then 0xFFFF is written
-and converted (n = 16). Table 8 gives the figures of run V4.
+cell is a flip-flop that takes DIN at the rise of its WWL. Two B-sources
+give n and k in volts, and the comparator is an adc_bridge on their
+difference with its threshold at +0.5 V, so DOUT = 1 means n > k + 1/2. A
+flip-flop clocked by CLK holds it, and it returns to the model through
+dac_bridge and adc_bridge as the column's DOUT will. The patterns are
+asymmetric, so a reversed bus changes a figure: weights 0x0002 are written
+from an idle column, 0x00FF is converted (n = 1) with enable rising with
+the request, row 1 is read back, then 0xFFFF is written and converted
+(n = 16). ``bench/sequencer/sequencer_cosim_trim.sp`` runs the 4-row model
+the same way with weights 0x2, the vector 0x3 (n = 1), row 1, and 0xF for
+both at the end (n = 4). Both decks take their measurements from
+``bench/sequencer/sequencer_figures.inc``. Table 8 gives the figures of
+run V4.
 
-.. table:: Table 8: Figures of the d_cosim deck, run V4
+.. table:: Table 8: Figures of the d_cosim decks, run V4
 
-   +---------------------------+------------+-------------------------------------------------------+
-   | Figure                    | Value      | Meaning                                               |
-   +===========================+============+=======================================================+
-   | count_a, done_a, over_a   | 1, 1, 0    | conversion of 0x00FF on weights 0x0002                |
-   +---------------------------+------------+-------------------------------------------------------+
-   | word_a                    | 2          | weights held by the behavioural cells after the first |
-   |                           |            | write                                                 |
-   +---------------------------+------------+-------------------------------------------------------+
-   | ramp_lines, ramp_line     | 1, 0       | RWLR lines on during step 1 of that conversion, and   |
-   |                           |            | the row of the line                                   |
-   +---------------------------+------------+-------------------------------------------------------+
-   | stored, ped               | 1, 1       | read-back of row 1, with PED still high               |
-   +---------------------------+------------+-------------------------------------------------------+
-   | count_b, done_b, over_b   | 16, 1, 0   | conversion of 0xFFFF on weights 0xFFFF                |
-   +---------------------------+------------+-------------------------------------------------------+
-   | word_b                    | 65535      | weights after the second write                        |
-   +---------------------------+------------+-------------------------------------------------------+
+   +---------------------------+------------+-----------+----------------------------------------------+
+   | Figure                    | 16 rows    | 4 rows    | Meaning                                      |
+   +===========================+============+===========+==============================================+
+   | count_a, done_a, over_a   | 1, 1, 0    | 1, 1, 0   | first conversion (n = 1)                     |
+   +---------------------------+------------+-----------+----------------------------------------------+
+   | word_a                    | 2          | 2         | weights held by the behavioural cells after  |
+   |                           |            |           | the first write                              |
+   +---------------------------+------------+-----------+----------------------------------------------+
+   | ramp_lines, ramp_line     | 1, 0       | 1, 0      | RWLR lines on during step 1 of that          |
+   |                           |            |           | conversion, and the row of the line          |
+   +---------------------------+------------+-----------+----------------------------------------------+
+   | stored, ped               | 1, 1       | 1, 1      | read-back of row 1, with PED still high      |
+   +---------------------------+------------+-----------+----------------------------------------------+
+   | count_b, done_b, over_b   | 16, 1, 0   | 4, 1, 0   | conversion at full scale                     |
+   +---------------------------+------------+-----------+----------------------------------------------+
+   | word_b                    | 65535      | 15        | weights after the second write               |
+   +---------------------------+------------+-----------+----------------------------------------------+
 
-The times of the deck are compared with a hand calculation in Table 9.
-The clock rises at 0.5 ns plus a whole number of nanoseconds, every edge
-reaches the analog side through about 30 ps of bridges and model delay,
-and the request of the second conversion, high from 950.2 ns, is taken at
-the edge of 950.5 ns.
+The times of the decks are compared with a hand calculation in Table 9.
+The clock rises at 0.5 ns plus a whole number of nanoseconds, and every
+edge reaches the analog side through about 30 ps of bridges and model
+delay. The request of the last conversion, high from 950.2 ns (750.2 ns
+at 4 rows), is taken at the edge 0.3 ns later.
 
-.. table:: Table 9: Times of the deck against a hand calculation, run V4
+.. table:: Table 9: Times of the decks against a hand calculation, run V4
 
-   +------------------------------+--------------------------------------------------+--------------+
-   | Event                        | Hand calculation                                 | Deck         |
-   +==============================+==================================================+==============+
-   | PED rises                    | 200.5 ns, the edge that sees enable              | 200.532 ns   |
-   +------------------------------+--------------------------------------------------+--------------+
-   | first EQ                     | 200.5 ns + T_WAKE = 500.5 ns                     | 500.535 ns   |
-   +------------------------------+--------------------------------------------------+--------------+
-   | end of the conversion of 16  | 950.5 ns + 1 + 16 x 42 + 40 cycles = 1663.5 ns   | 1663.53 ns   |
-   +------------------------------+--------------------------------------------------+--------------+
-
+   +--------------------------------------+--------------------------------------------------+--------------+
+   | Event                                | Hand calculation                                 | Deck         |
+   +======================================+==================================================+==============+
+   | 16 rows: PED rises                   | 200.5 ns, the edge that sees enable              | 200.532 ns   |
+   +--------------------------------------+--------------------------------------------------+--------------+
+   | 16 rows: first EQ                    | 200.5 ns + T_WAKE = 500.5 ns                     | 500.535 ns   |
+   +--------------------------------------+--------------------------------------------------+--------------+
+   | 16 rows: end of the conversion of 16 | 950.5 ns + 1 + 16 x 42 + 40 cycles = 1663.5 ns   | 1663.53 ns   |
+   +--------------------------------------+--------------------------------------------------+--------------+
+   | 4 rows: PED rises                    | 100.5 ns                                         | 100.535 ns   |
+   +--------------------------------------+--------------------------------------------------+--------------+
+   | 4 rows: first EQ                     | 100.5 ns + T_WAKE = 400.5 ns                     | 400.532 ns   |
+   +--------------------------------------+--------------------------------------------------+--------------+
+   | 4 rows: end of the conversion of 4   | 750.5 ns + 1 + 4 x 42 + 40 cycles = 959.5 ns     | 959.532 ns   |
+   +--------------------------------------+--------------------------------------------------+--------------+
 
 5 Verification
 ==============
@@ -376,6 +385,8 @@ The testbench runs these cases in order:
   through the sequencer and converted twice back to back;
 * a conversion during which a write, a read-back and a second conversion
   are requested, all of which must be ignored;
+* all three requests raised together in idle, then a conversion and a
+  read-back together, which must be taken as a write and as a conversion;
 * a checkerboard and its inverse written and every row read back;
 * the comparator stuck at 1, then at 0.
 
@@ -411,13 +422,15 @@ heights.
    +------------------------------------------------+--------------------+--------------------+
    | idle start: count, steps, first EQ after PED   | 2, 3, 300          | 2, 3, 300          |
    +------------------------------------------------+--------------------+--------------------+
-   | writes, errors, WWL pulses                     | 55, 0, 880         | 19, 0, 76          |
+   | writes checked, errors, WWL pulses             | 55, 0, 896         | 19, 0, 80          |
    +------------------------------------------------+--------------------+--------------------+
    | read-backs, errors                             | 32, 0              | 8, 0               |
    +------------------------------------------------+--------------------+--------------------+
    | requests while busy, errors                    | 1 case, 0          | 1 case, 0          |
    +------------------------------------------------+--------------------+--------------------+
-   | steps checked                                  | 955                | 103                |
+   | requests together in idle, errors              | 2 cases, 0         | 2 cases, 0         |
+   +------------------------------------------------+--------------------+--------------------+
+   | steps checked                                  | 957                | 105                |
    +------------------------------------------------+--------------------+--------------------+
    | breaches of the timing rules                   | 0 of every kind    | 0 of every kind    |
    +------------------------------------------------+--------------------+--------------------+
@@ -440,69 +453,79 @@ past a limit. Table 11 gives the figures that catch each one (run V5).
 
 .. table:: Table 11: Planted sequencer bugs, run V5
 
-   +--------------------------+----------------------------------+----------------------------------+
-   | Patch                    | Change                           | Caught by                        |
-   +==========================+==================================+==================================+
-   | sequencer_lines_late     | new RWLR line one cycle after    | 819 word-line edges, 819 ramp    |
-   |                          | the EQ edge                      | errors                           |
-   +--------------------------+----------------------------------+----------------------------------+
-   | sequencer_count_stop     | the stopping step is counted too | 97 conversion errors, count 1    |
-   |                          |                                  | when stuck at 0                  |
-   +--------------------------+----------------------------------+----------------------------------+
-   | sequencer_ped_released   | PED ignores enable               | 135 PED drops                    |
-   +--------------------------+----------------------------------+----------------------------------+
-   | sequencer_strobe_early   | CLK at T_S - 1                   | 955 early strobes                |
-   +--------------------------+----------------------------------+----------------------------------+
-   | sequencer_wake_short     | first EQ at T_WAKE - 1           | 2 wake errors, first EQ 299      |
-   |                          |                                  | cycles after PED                 |
-   +--------------------------+----------------------------------+----------------------------------+
-   | sequencer_vector_moves   | RWL loses a line each ramp step  | 465 vector changes, 82           |
-   |                          |                                  | conversion errors                |
-   +--------------------------+----------------------------------+----------------------------------+
-   | sequencer_ramp_double    | two RWLR lines a step            | 434 ramp errors, 91 conversion   |
-   |                          |                                  | errors                           |
-   +--------------------------+----------------------------------+----------------------------------+
-   | sequencer_eq_long        | EQ for T_EQ + 1                  | 955 EQ width errors              |
-   +--------------------------+----------------------------------+----------------------------------+
-   | sequencer_wwl_short      | WWL for T_WWL - 1                | 880 write timing errors          |
-   +--------------------------+----------------------------------+----------------------------------+
+   +----------------------------+----------------------------------+--------------------------------+
+   | Patch                      | Change                           | Caught by                      |
+   +============================+==================================+================================+
+   | sequencer_lines_late       | new RWLR line one cycle after    | 820 word-line edges, 820 ramp  |
+   |                            | the EQ edge                      | errors                         |
+   +----------------------------+----------------------------------+--------------------------------+
+   | sequencer_count_stop       | the stopping step is counted too | 97 conversion errors, count 1  |
+   |                            |                                  | when stuck at 0                |
+   +----------------------------+----------------------------------+--------------------------------+
+   | sequencer_ped_released     | PED ignores enable               | 136 PED drops                  |
+   +----------------------------+----------------------------------+--------------------------------+
+   | sequencer_strobe_early     | CLK at T_S - 1                   | 957 early strobes              |
+   +----------------------------+----------------------------------+--------------------------------+
+   | sequencer_wake_short       | first EQ at T_WAKE - 1           | 2 wake errors, first EQ 299    |
+   |                            |                                  | cycles after PED               |
+   +----------------------------+----------------------------------+--------------------------------+
+   | sequencer_vector_moves     | RWL loses a line each ramp step  | 466 vector changes, 82         |
+   |                            |                                  | conversion errors              |
+   +----------------------------+----------------------------------+--------------------------------+
+   | sequencer_ramp_double      | two RWLR lines a step            | 435 ramp errors, 91 conversion |
+   |                            |                                  | errors                         |
+   +----------------------------+----------------------------------+--------------------------------+
+   | sequencer_eq_long          | EQ for T_EQ + 1                  | 957 EQ width errors            |
+   +----------------------------+----------------------------------+--------------------------------+
+   | sequencer_wwl_short        | WWL for T_WWL - 1                | 896 write timing errors        |
+   +----------------------------+----------------------------------+--------------------------------+
+   | sequencer_priority_swapped | a conversion requested with a    | 2 priority errors              |
+   |                            | write goes first                 |                                |
+   +----------------------------+----------------------------------+--------------------------------+
 
 5.3 Planted deck faults
 -----------------------
 
-Each patch in Table 12 is applied to a copy of the deck, which then runs
+Each patch in Table 12 is applied to a copy of its deck, which then runs
 against the same model. A test fails when any figure of Table 8 differs,
 and each patch must make it fail on the figures listed (run V5).
 
 .. table:: Table 12: Planted deck faults, run V5
 
-   +--------------------------+--------------------------------+------------------------------------+
-   | Patch                    | Change                         | Figures off                        |
-   +==========================+================================+====================================+
-   | cosim_count_reversed     | count nodes least significant  | count_a 16, count_b 1              |
-   |                          | bit first                      |                                    |
-   +--------------------------+--------------------------------+------------------------------------+
-   | cosim_vector_reversed    | vector nodes reversed          | count_a 0, ramp_lines 0            |
-   +--------------------------+--------------------------------+------------------------------------+
-   | cosim_weights_reversed   | weight nodes reversed          | count_a 0, word_a 16384,           |
-   |                          |                                | ramp_lines 0, stored 0             |
-   +--------------------------+--------------------------------+------------------------------------+
-   | cosim_row_reversed       | row nodes reversed             | stored 0                           |
-   +--------------------------+--------------------------------+------------------------------------+
-   | cosim_rwl_reversed       | RWL nodes reversed             | count_a 0, ramp_lines 0, stored 0  |
-   +--------------------------+--------------------------------+------------------------------------+
-   | cosim_rwlr_reversed      | RWLR nodes reversed            | ramp_line 15                       |
-   +--------------------------+--------------------------------+------------------------------------+
-   | cosim_wwl_reversed       | WWL nodes reversed             | count_a 0, word_a 16384,           |
-   |                          |                                | ramp_lines 0, stored 0             |
-   +--------------------------+--------------------------------+------------------------------------+
-   | cosim_half_unit_below    | comparator threshold at -0.5   | count_a 2, over_b 1                |
-   |                          | V, the wrong side of zero      |                                    |
-   +--------------------------+--------------------------------+------------------------------------+
-   | cosim_threshold_above    | adc_bridge threshold above the | no edge reaches the model; the     |
-   |                          | supply                         | times are not measured and the     |
-   |                          |                                | figure reader refuses the run      |
-   +--------------------------+--------------------------------+------------------------------------+
+   +-----------------------------+--------------------------------+---------------------------------+
+   | Patch                       | Change                         | Figures off                     |
+   +=============================+================================+=================================+
+   | cosim_count_reversed        | count nodes least significant  | count_a 16, count_b 1           |
+   |                             | bit first                      |                                 |
+   +-----------------------------+--------------------------------+---------------------------------+
+   | cosim_vector_reversed       | vector nodes reversed          | count_a 0, ramp_lines 0         |
+   +-----------------------------+--------------------------------+---------------------------------+
+   | cosim_weights_reversed      | weight nodes reversed          | count_a 0, word_a 16384,        |
+   |                             |                                | ramp_lines 0, stored 0          |
+   +-----------------------------+--------------------------------+---------------------------------+
+   | cosim_row_reversed          | row nodes reversed             | stored 0                        |
+   +-----------------------------+--------------------------------+---------------------------------+
+   | cosim_rwl_reversed          | RWL nodes reversed             | count_a 0, ramp_lines 0, stored |
+   |                             |                                | 0                               |
+   +-----------------------------+--------------------------------+---------------------------------+
+   | cosim_rwlr_reversed         | RWLR nodes reversed            | ramp_line 15                    |
+   +-----------------------------+--------------------------------+---------------------------------+
+   | cosim_wwl_reversed          | WWL nodes reversed             | count_a 0, word_a 16384,        |
+   |                             |                                | ramp_lines 0, stored 0          |
+   +-----------------------------+--------------------------------+---------------------------------+
+   | cosim_half_unit_below       | comparator threshold at -0.5   | count_a 2, over_b 1             |
+   |                             | V, the wrong side of zero      |                                 |
+   +-----------------------------+--------------------------------+---------------------------------+
+   | cosim_threshold_above       | adc_bridge threshold above the | no edge reaches the model; the  |
+   |                             | supply                         | times are not measured and the  |
+   |                             |                                | figure reader refuses the run   |
+   +-----------------------------+--------------------------------+---------------------------------+
+   | cosim_trim_count_reversed   | 4-row deck, count nodes        | count_a 4, count_b 1            |
+   |                             | reversed                       |                                 |
+   +-----------------------------+--------------------------------+---------------------------------+
+   | cosim_trim_weights_reversed | 4-row deck, weight nodes       | count_a 0, word_a 4, ramp_lines |
+   |                             | reversed                       | 0, stored 0                     |
+   +-----------------------------+--------------------------------+---------------------------------+
 
 A reversed RWLR bus changes no count, because the reference rows are
 alike, so the deck also reads which RWLR line is on in step 1. A deck
@@ -520,12 +543,11 @@ sees a warning. Verilator lints both heights with ``-Wall`` clean.
 5.5 Not covered
 ---------------
 
-The 4-row model is built and its node order checked, but no deck runs it
-in d_cosim; the write-and-read bench of the trimmed column will. Of the
-request priorities only the busy case is tested, not two requests at once
-in idle. The testbench and the deck model the column's timing only as a
-fixed DOUT delay, and the sequencer's timing against the transistor column
-is left to the column benches. No synthesized netlist is simulated.
+The testbench and the decks model the column's timing only as a fixed
+DOUT delay, and the sequencer's timing against the transistor column is
+left to the column benches. Only two of the deck faults are planted in the
+4-row deck. No synthesized netlist is simulated, and no 32-row model has
+been built.
 
 
 6 Runs
@@ -548,10 +570,11 @@ Verilator 5.046 and ngspice 45.
    +-------+----------------------------------------------------------------+----------------------+
    | V3    | ``make model``, 16.2 s for both heights                        | Section 4.1, Table 7 |
    +-------+----------------------------------------------------------------+----------------------+
-   | V4    | ``ngspice -b bench/sequencer/sequencer_cosim.sp`` after V3,    | Tables 8 and 9       |
-   |       | 5.5 s                                                          |                      |
+   | V4    | ``ngspice -b bench/sequencer/sequencer_cosim.sp`` (5.5 s) and  | Tables 8 and 9       |
+   |       | ``ngspice -b bench/sequencer/sequencer_cosim_trim.sp`` (0.9 s) |                      |
+   |       | after V3                                                       |                      |
    +-------+----------------------------------------------------------------+----------------------+
-   | V5    | ``tclsh tests/all.tcl -file sequencer.test``, 44 tests in 76 s | Tables 11 and 12,    |
+   | V5    | ``tclsh tests/all.tcl -file sequencer.test``, 49 tests in 82 s | Tables 11 and 12,    |
    |       |                                                                | Sections 4.2 and 5.4 |
    +-------+----------------------------------------------------------------+----------------------+
    | V6    | ``verilator --cc -GROWS=32 --prefix Vlng rtl/cim_sequencer.v`` | Section 4.2, 32 rows |

@@ -313,6 +313,7 @@ module cim_sequencer_tb;
     integer reads = 0;
     integer read_errors = 0;
     integer busy_errors = 0;
+    integer priority_errors = 0;
     integer draw_errors = 0;
     integer idle_count;
     integer idle_steps;
@@ -392,6 +393,24 @@ module cim_sequencer_tb;
         if (count != 1 || steps != 2 || cells != word)
             busy_errors = busy_errors + 1;
 
+        // requests together in idle: write, then conversion, then read-back
+        @(negedge clock);
+        weights = {{(ROWS - 1){1'b0}}, 1'b1};
+        vector = {ROWS{1'b1}};
+        write_start = 1'b1;
+        convert_start = 1'b1;
+        read_start = 1'b1;
+        finish_operation(steps);
+        if (cells != weights || steps != 0 || count != 0)
+            priority_errors = priority_errors + 1;
+        @(negedge clock);
+        row = 0;
+        convert_start = 1'b1;
+        read_start = 1'b1;
+        finish_operation(steps);
+        if (count != 1 || steps != 2 || stored)
+            priority_errors = priority_errors + 1;
+
         // write and read back a checkerboard and its inverse
         pattern = {(ROWS / 2){2'b01}};
         repeat (2) begin
@@ -413,7 +432,8 @@ module cim_sequencer_tb;
         $display("conversions = %0d conversion_errors = %0d draw_errors = %0d",
                  conversions, conversion_errors, draw_errors);
         $display("writes = %0d write_errors = %0d wwl_pulses = %0d", writes, write_errors, wwl_pulses);
-        $display("reads = %0d read_errors = %0d busy_errors = %0d", reads, read_errors, busy_errors);
+        $display("reads = %0d read_errors = %0d busy_errors = %0d priority_errors = %0d",
+                 reads, read_errors, busy_errors, priority_errors);
         $display("steps_checked = %0d wordline_edges = %0d eq_width_errors = %0d",
                  steps_checked, wordline_edges, eq_width_errors);
         $display("early_strobes = %0d strobe_errors = %0d ped_drops = %0d",

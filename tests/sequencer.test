@@ -11,6 +11,7 @@ namespace eval sequencer_test {
     variable source [file join $root rtl cim_sequencer.v]
     variable testbench [file join $root rtl cim_sequencer_tb.v]
     variable deck [file join $root bench sequencer sequencer_cosim.sp]
+    variable trim_deck [file join $root bench sequencer sequencer_cosim_trim.sp]
     variable faults [file join $tests faults]
     variable cases [file join $tests cases]
     variable clean {}
@@ -167,12 +168,15 @@ proc sequencer_test::cosim {deckfile} {
     return [figures [join $lines \n]]
 }
 
-# Figures of the deck that differ from the sequence it runs.
-proc sequencer_test::cosim_misses {figures} {
+# Figures of a deck that differ from the sequence it runs, at 16 rows or
+# at 4.
+proc sequencer_test::cosim_misses {figures {rows 16}} {
     set expected {
         count_a 1 done_a 1 over_a 0 word_a 2 ramp_lines 1 ramp_line 0
-        stored 1 ped 1 count_b 16 done_b 1 over_b 0 word_b 65535
+        stored 1 ped 1 done_b 1 over_b 0
     }
+    dict set expected count_b $rows
+    dict set expected word_b [expr {(1 << $rows) - 1}]
     set misses {}
     dict for {name value} $expected {
         if {[figure $figures $name] != $value} {
@@ -187,9 +191,10 @@ proc sequencer_test::planted_bench {name {rows 16}} {
     return [bench $rows [file join $work rtl cim_sequencer.v]]
 }
 
-proc sequencer_test::planted_cosim {name} {
-    set work [patched $name {bench/sequencer/sequencer_cosim.sp}]
-    return [cosim_misses [cosim [file join $work bench sequencer sequencer_cosim.sp]]]
+proc sequencer_test::planted_cosim {name {rows 16}} {
+    set deckfile [expr {$rows == 16 ? "sequencer_cosim.sp" : "sequencer_cosim_trim.sp"}]
+    set work [patched $name [list bench/sequencer/$deckfile bench/sequencer/sequencer_figures.inc]]
+    return [cosim_misses [cosim [file join $work bench sequencer $deckfile]] $rows]
 }
 
 testConstraint icarus [expr {[auto_execok iverilog] ne "" && [auto_execok vvp] ne ""}]
@@ -260,15 +265,15 @@ test sequencer-16-idle {a conversion from an idle column waits t_wake} -constrai
 test sequencer-16-timing {no timing rule broken on any step} -constraints icarus -body {
     sequencer_test::pick [sequencer_test::clean 16] steps_checked wordline_edges eq_width_errors \
         early_strobes strobe_errors ped_drops ramp_errors vector_changes
-} -result {steps_checked 955 wordline_edges 0 eq_width_errors 0 early_strobes 0 strobe_errors 0 ped_drops 0 ramp_errors 0 vector_changes 0}
+} -result {steps_checked 957 wordline_edges 0 eq_width_errors 0 early_strobes 0 strobe_errors 0 ped_drops 0 ramp_errors 0 vector_changes 0}
 
 test sequencer-16-write-read {writes and read-back of a checkerboard and its inverse} -constraints icarus -body {
     sequencer_test::pick [sequencer_test::clean 16] writes write_errors wwl_pulses write_timing_errors reads read_errors
-} -result {writes 55 write_errors 0 wwl_pulses 880 write_timing_errors 0 reads 32 read_errors 0}
+} -result {writes 55 write_errors 0 wwl_pulses 896 write_timing_errors 0 reads 32 read_errors 0}
 
-test sequencer-16-busy {requests while busy are ignored} -constraints icarus -body {
-    sequencer_test::pick [sequencer_test::clean 16] busy_errors
-} -result {busy_errors 0}
+test sequencer-16-requests {requests while busy are ignored, and together taken in order} -constraints icarus -body {
+    sequencer_test::pick [sequencer_test::clean 16] busy_errors priority_errors
+} -result {busy_errors 0 priority_errors 0}
 
 test sequencer-16-stuck-one {comparator stuck at 1: full count, over set} -constraints icarus -body {
     sequencer_test::pick [sequencer_test::clean 16] stuck_one_count stuck_one_over stuck_one_done stuck_one_steps
@@ -291,11 +296,12 @@ test sequencer-4-conversions {every n from 0 to 4 on the trimmed height} -constr
 test sequencer-4-timing {no timing rule broken on the trimmed height} -constraints icarus -body {
     sequencer_test::pick [sequencer_test::clean 4] steps_checked wordline_edges eq_width_errors \
         early_strobes strobe_errors ped_drops ramp_errors vector_changes wake_errors write_timing_errors
-} -result {steps_checked 103 wordline_edges 0 eq_width_errors 0 early_strobes 0 strobe_errors 0 ped_drops 0 ramp_errors 0 vector_changes 0 wake_errors 0 write_timing_errors 0}
+} -result {steps_checked 105 wordline_edges 0 eq_width_errors 0 early_strobes 0 strobe_errors 0 ped_drops 0 ramp_errors 0 vector_changes 0 wake_errors 0 write_timing_errors 0}
 
 test sequencer-4-write-read {write and read-back on the trimmed height} -constraints icarus -body {
-    sequencer_test::pick [sequencer_test::clean 4] writes write_errors reads read_errors busy_errors timeouts
-} -result {writes 19 write_errors 0 reads 8 read_errors 0 busy_errors 0 timeouts 0}
+    sequencer_test::pick [sequencer_test::clean 4] writes write_errors reads read_errors busy_errors \
+        priority_errors timeouts
+} -result {writes 19 write_errors 0 reads 8 read_errors 0 busy_errors 0 priority_errors 0 timeouts 0}
 
 test sequencer-4-stuck {stuck comparators on the trimmed height} -constraints icarus -body {
     sequencer_test::pick [sequencer_test::clean 4] stuck_one_count stuck_one_over stuck_one_steps \
@@ -351,6 +357,11 @@ test sequencer-bug-eq-long {EQ one cycle too long is caught} -constraints icarus
 test sequencer-bug-wwl-short {a WWL pulse one cycle short is caught} -constraints icarus -body {
     set figures [sequencer_test::planted_bench sequencer_wwl_short]
     expr {[sequencer_test::figure $figures write_timing_errors] > 0}
+} -result 1
+
+test sequencer-bug-priority-swapped {a conversion taken ahead of a write is caught} -constraints icarus -body {
+    set figures [sequencer_test::planted_bench sequencer_priority_swapped]
+    expr {[sequencer_test::figure $figures priority_errors] > 0}
 } -result 1
 
 test sequencer-bench-missing {a testbench run on a missing source fails} -constraints icarus -body {
@@ -430,11 +441,37 @@ test sequencer-cosim-threshold {a bridge threshold above the supply is caught} -
     sequencer_test::planted_cosim cosim_threshold_above
 } -returnCodes error -result {unparsed line: ped_ns =  first_eq_ns =  done_b_ns =}
 
+test sequencer-cosim-trim {the 4-row model through the bridges} -constraints cosim -body {
+    set figures [sequencer_test::cosim $sequencer_test::trim_deck]
+    list [sequencer_test::pick $figures count_a count_b stored ramp_line] \
+        [sequencer_test::cosim_misses $figures 4]
+} -result {{count_a 1 count_b 4 stored 1 ramp_line 0} {}}
+
+# Hand calculation as for 16 rows: the request of 750.2 ns is taken at
+# 750.5 ns and the conversion of 4 ends 1 + 4 x 42 + 40 cycles later.
+test sequencer-cosim-trim-timing {4-row times against the hand calculation} -constraints cosim -body {
+    set figures [sequencer_test::cosim $sequencer_test::trim_deck]
+    set result {}
+    foreach {name hand} {ped_ns 100.53 first_eq_ns 400.53 done_b_ns 959.53} {
+        lappend result $name [expr {abs([sequencer_test::figure $figures $name] - $hand) < 0.05}]
+    }
+    set result
+} -result {ped_ns 1 first_eq_ns 1 done_b_ns 1}
+
+test sequencer-cosim-trim-count-reversed {a reversed 4-row count bus reads 1 as 4} -constraints cosim -body {
+    sequencer_test::planted_cosim cosim_trim_count_reversed 4
+} -result {count_a count_b}
+
+test sequencer-cosim-trim-weights-reversed {a reversed 4-row weight bus is caught} -constraints cosim -body {
+    sequencer_test::planted_cosim cosim_trim_weights_reversed 4
+} -result {count_a word_a ramp_lines stored}
+
 test sequencer-cosim-missing-model {the deck without its model fails} -constraints cosim -body {
     set work [sequencer_test::folder no_model]
     set channel [open $sequencer_test::deck r]
     set text [read $channel]
     close $channel
+    file copy [file join [file dirname $sequencer_test::deck] sequencer_figures.inc] $work
     set copy [file join $work sequencer_cosim.sp]
     set channel [open $copy w]
     puts -nonewline $channel [string map {build/cosim/rows16/ build/cosim/nomodel/} $text]

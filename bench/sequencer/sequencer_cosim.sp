@@ -148,37 +148,11 @@ Bline  LINEV  0 V = (v(RWLR1) + 2*v(RWLR2) + 3*v(RWLR3) + 4*v(RWLR4) + 5*v(RWLR5
 +                 + 10*v(RWLR10) + 11*v(RWLR11) + 12*v(RWLR12) + 13*v(RWLR13)
 +                 + 14*v(RWLR14) + 15*v(RWLR15)) / {vsupply}
 
-.control
-tran 50p 1750n
-meas tran count_a FIND v(COUNTV) AT=640n
-meas tran done_a  FIND v(DONE)   AT=640n
-meas tran over_a  FIND v(OVER)   AT=640n
-meas tran word_a  FIND v(WORDV)  AT=640n
-meas tran lines   FIND v(KSUM)   AT=560n
-meas tran line    FIND v(LINEV)  AT=560n
-meas tran stored  FIND v(STORED) AT=740n
-meas tran count_b FIND v(COUNTV) AT=1740n
-meas tran done_b  FIND v(DONE)   AT=1740n
-meas tran over_b  FIND v(OVER)   AT=1740n
-meas tran word_b  FIND v(WORDV)  AT=1740n
-meas tran ped_a   FIND v(PED)    AT=640n
-meas tran t_ped   WHEN v(PED)=0.6  RISE=1
-meas tran t_eq    WHEN v(EQ)=0.6   RISE=1
-meas tran t_done  WHEN v(DONE)=0.6 RISE=5
-let bit_a = done_a / 1.2
-let bit_b = done_b / 1.2
-let flag_a = over_a / 1.2
-let flag_b = over_b / 1.2
-let bit_stored = stored / 1.2
-let bit_ped = ped_a / 1.2
-echo "count_a = $&count_a done_a = $&bit_a over_a = $&flag_a word_a = $&word_a"
-echo "ramp_lines = $&lines ramp_line = $&line"
-echo "stored = $&bit_stored ped = $&bit_ped"
-echo "count_b = $&count_b done_b = $&bit_b over_b = $&flag_b word_b = $&word_b"
-let ped_ns = 1e9 * t_ped
-let eq_ns = 1e9 * t_eq
-let done_ns = 1e9 * t_done
-echo "ped_ns = $&ped_ns first_eq_ns = $&eq_ns done_b_ns = $&done_ns"
-.endc
+.param tfirst = 640n
+.param tramp  = 560n
+.param tread  = 740n
+.param tlast  = 1740n
+.param tstop  = 1750n
+.include sequencer_figures.inc
 
 .end

@@ -121,7 +121,7 @@ The repository is laid out as follows.
 | `cells/` | generator scripts of the signed-off cells |
 | `netlist/` | schematics for LVS and benches, written apart from the layout generators (the array netlists by `tools/array_netlist.tcl`) |
 | `rtl/` | sequencer and result counter in Verilog, with its Icarus testbench |
-| `bench/` | ngspice decks of the specification's benches, in `bench/study/` the generated decks of the decision-time study, in `bench/review/` the two-pole deck of the design review, and in `bench/sequencer/` the d_cosim deck of the sequencer model |
+| `bench/` | ngspice decks of the specification's benches, in `bench/study/` the generated decks of the decision-time study, in `bench/review/` the two-pole deck of the design review, and in `bench/sequencer/` the d_cosim decks of the two sequencer models |
 | `signoff/` | sign-off configuration, locked limits, pending list |
 | `tools/` | layout reader, layout check of matched groups, array netlist writer, antenna marker count, coupling balance of mirror net pairs, and in `tools/review/` the Python scripts behind the figures of the design review's cases against revision 2 |
 | `tests/` | tcltest files, own cases in `tests/cases/`, fault patches in `tests/faults/` |
