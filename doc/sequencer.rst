@@ -574,7 +574,7 @@ Verilator 5.046 and ngspice 45.
    |       | ``ngspice -b bench/sequencer/sequencer_cosim_trim.sp`` (0.9 s) |                      |
    |       | after V3                                                       |                      |
    +-------+----------------------------------------------------------------+----------------------+
-   | V5    | ``tclsh tests/all.tcl -file sequencer.test``, 49 tests in 82 s | Tables 11 and 12,    |
+   | V5    | ``tclsh tests/all.tcl -file sequencer.test``, 49 tests in 81 s | Tables 11 and 12,    |
    |       |                                                                | Sections 4.2 and 5.4 |
    +-------+----------------------------------------------------------------+----------------------+
    | V6    | ``verilator --cc -GROWS=32 --prefix Vlng rtl/cim_sequencer.v`` | Section 4.2, 32 rows |

@@ -15,6 +15,7 @@ namespace eval sequencer_test {
     variable faults [file join $tests faults]
     variable cases [file join $tests cases]
     variable clean {}
+    variable clean_decks {}
 }
 
 # ============================================================================
@@ -166,6 +167,15 @@ proc sequencer_test::cosim {deckfile} {
         error "deck printed [llength $lines] of its 5 figure lines"
     }
     return [figures [join $lines \n]]
+}
+
+# The unchanged decks are run once each and kept.
+proc sequencer_test::clean_cosim {deckfile} {
+    variable clean_decks
+    if {![dict exists $clean_decks $deckfile]} {
+        dict set clean_decks $deckfile [cosim $deckfile]
+    }
+    return [dict get $clean_decks $deckfile]
 }
 
 # Figures of a deck that differ from the sequence it runs, at 16 rows or
@@ -385,7 +395,7 @@ test sequencer-model-outputs {output nodes of both models in declaration order} 
 } -result {{busy 0 done 0 count 4 over 0 stored 0 PED 0 HALF 0 WE 0 DIN 0 EQ 0 CLK 0 RWL 15 RWLR 15 WWL 15} {busy 0 done 0 count 2 over 0 stored 0 PED 0 HALF 0 WE 0 DIN 0 EQ 0 CLK 0 RWL 3 RWLR 3 WWL 3}}
 
 test sequencer-cosim {two conversions and a read-back through the bridges} -constraints cosim -body {
-    set figures [sequencer_test::cosim $sequencer_test::deck]
+    set figures [sequencer_test::clean_cosim $sequencer_test::deck]
     list [sequencer_test::pick $figures count_a count_b stored ramp_line] \
         [sequencer_test::cosim_misses $figures]
 } -result {{count_a 1 count_b 16 stored 1 ramp_line 0} {}}
@@ -395,7 +405,7 @@ test sequencer-cosim {two conversions and a read-back through the bridges} -cons
 # ends 16 steps of 42 cycles and 40 cycles after it, at 1663.5 ns; every
 # edge reaches the analog side through 30 ps of bridges and model delay.
 test sequencer-cosim-timing {PED, first EQ and end of a conversion against the hand calculation} -constraints cosim -body {
-    set figures [sequencer_test::cosim $sequencer_test::deck]
+    set figures [sequencer_test::clean_cosim $sequencer_test::deck]
     set result {}
     foreach {name hand} {ped_ns 200.53 first_eq_ns 500.53 done_b_ns 1663.53} {
         lappend result $name [expr {abs([sequencer_test::figure $figures $name] - $hand) < 0.05}]
@@ -442,7 +452,7 @@ test sequencer-cosim-threshold {a bridge threshold above the supply is caught} -
 } -returnCodes error -result {unparsed line: ped_ns =  first_eq_ns =  done_b_ns =}
 
 test sequencer-cosim-trim {the 4-row model through the bridges} -constraints cosim -body {
-    set figures [sequencer_test::cosim $sequencer_test::trim_deck]
+    set figures [sequencer_test::clean_cosim $sequencer_test::trim_deck]
     list [sequencer_test::pick $figures count_a count_b stored ramp_line] \
         [sequencer_test::cosim_misses $figures 4]
 } -result {{count_a 1 count_b 4 stored 1 ramp_line 0} {}}
@@ -450,7 +460,7 @@ test sequencer-cosim-trim {the 4-row model through the bridges} -constraints cos
 # Hand calculation as for 16 rows: the request of 750.2 ns is taken at
 # 750.5 ns and the conversion of 4 ends 1 + 4 x 42 + 40 cycles later.
 test sequencer-cosim-trim-timing {4-row times against the hand calculation} -constraints cosim -body {
-    set figures [sequencer_test::cosim $sequencer_test::trim_deck]
+    set figures [sequencer_test::clean_cosim $sequencer_test::trim_deck]
     set result {}
     foreach {name hand} {ped_ns 100.53 first_eq_ns 400.53 done_b_ns 959.53} {
         lappend result $name [expr {abs([sequencer_test::figure $figures $name] - $hand) < 0.05}]
