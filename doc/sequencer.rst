@@ -432,7 +432,7 @@ heights.
    +------------------------------------------------+--------------------+--------------------+
    | steps checked                                  | 957                | 105                |
    +------------------------------------------------+--------------------+--------------------+
-   | breaches of the timing rules                   | 0 of every kind    | 0 of every kind    |
+   | breaches of the timing rules, stuck runs too   | 0 of every kind    | 0 of every kind    |
    +------------------------------------------------+--------------------+--------------------+
    | stuck at 1: count, over, done, steps           | 16, 1, 1, 17       | 4, 1, 1, 5         |
    +------------------------------------------------+--------------------+--------------------+
@@ -574,7 +574,7 @@ Verilator 5.046 and ngspice 45.
    |       | ``ngspice -b bench/sequencer/sequencer_cosim_trim.sp`` (0.9 s) |                      |
    |       | after V3                                                       |                      |
    +-------+----------------------------------------------------------------+----------------------+
-   | V5    | ``tclsh tests/all.tcl -file sequencer.test``, 49 tests in 81 s | Tables 11 and 12,    |
+   | V5    | ``tclsh tests/all.tcl -file sequencer.test``, 49 tests in 83 s | Tables 11 and 12,    |
    |       |                                                                | Sections 4.2 and 5.4 |
    +-------+----------------------------------------------------------------+----------------------+
    | V6    | ``verilator --cc -GROWS=32 --prefix Vlng rtl/cim_sequencer.v`` | Section 4.2, 32 rows |

@@ -452,7 +452,9 @@ module cim_sequencer_tb;
         convert(word, steps);
         $display("stuck_zero_count = %0d stuck_zero_over = %0d stuck_zero_done = %0d stuck_zero_steps = %0d",
                  count, over, done, steps);
-        $display("timeouts_after_stuck = %0d", timeouts);
+        $display("timeouts_after_stuck = %0d breaches_after_stuck = %0d", timeouts,
+                 wordline_edges + eq_width_errors + early_strobes + strobe_errors + ped_drops
+                 + ramp_errors + vector_changes + wake_errors + write_timing_errors);
         $finish(0);
     end
 

@@ -291,8 +291,8 @@ test sequencer-16-stuck-one {comparator stuck at 1: full count, over set} -const
 
 test sequencer-16-stuck-zero {comparator stuck at 0: count 0 after one step} -constraints icarus -body {
     sequencer_test::pick [sequencer_test::clean 16] stuck_zero_count stuck_zero_over stuck_zero_done \
-        stuck_zero_steps timeouts_after_stuck
-} -result {stuck_zero_count 0 stuck_zero_over 0 stuck_zero_done 1 stuck_zero_steps 1 timeouts_after_stuck 0}
+        stuck_zero_steps timeouts_after_stuck breaches_after_stuck
+} -result {stuck_zero_count 0 stuck_zero_over 0 stuck_zero_done 1 stuck_zero_steps 1 timeouts_after_stuck 0 breaches_after_stuck 0}
 
 # ============================================================================
 # Icarus testbench, 4 rows
@@ -315,8 +315,8 @@ test sequencer-4-write-read {write and read-back on the trimmed height} -constra
 
 test sequencer-4-stuck {stuck comparators on the trimmed height} -constraints icarus -body {
     sequencer_test::pick [sequencer_test::clean 4] stuck_one_count stuck_one_over stuck_one_steps \
-        stuck_zero_count stuck_zero_over stuck_zero_steps
-} -result {stuck_one_count 4 stuck_one_over 1 stuck_one_steps 5 stuck_zero_count 0 stuck_zero_over 0 stuck_zero_steps 1}
+        stuck_zero_count stuck_zero_over stuck_zero_steps breaches_after_stuck
+} -result {stuck_one_count 4 stuck_one_over 1 stuck_one_steps 5 stuck_zero_count 0 stuck_zero_over 0 stuck_zero_steps 1 breaches_after_stuck 0}
 
 # ============================================================================
 # Planted sequencer bugs
