@@ -1,59 +1,62 @@
 * ----------------------------------------------------------------------------
-* comparator.sp    Comparator offset by slow triangle ramp, hold check
+* comparator.sp    Comparator offset by bisection at two common modes
 * ----------------------------------------------------------------------------
 
-.param vsupply = {vdd}
-.param tstep   = 32n
-.param tsettle = 16n
-.param nlead   = 2
-.param tlead   = {nlead*tstep}
-.param nramp   = 40
-.param span    = 12m
-.param centre  = 0
-.param rl_w    = 4.2u
-.param rl_l    = 52u
+.param vsupply   = {vdd}
+.param tfirst    = 0.1n
+.param thigh     = 20n
+.param tlow      = 20n
+.param tread     = 12n
+.param tedge     = 100p
+.param span      = 2.5m
+.param trials    = 6
+.param overdrive = 1m
+.param push      = 1.5u
+.param rl_w      = 4.2u
+.param rl_l      = 52u
 
 * output capacitance of the extracted 8:4 mirror alone at tt (mirror_cout)
 .param c_mirror = 122f
 
-.options num_threads=1 reltol=1e-4
+* A decision within 50 uV of the trip point can come out either way at
+* reltol 1e-3, and is clean at 3e-4. The first Newton attempt of the
+* operating point never converges on this circuit, so it is skipped for
+* gmin stepping. KLU gives the same trip points as the default solver to
+* 1 nV and saves a tenth of the time on the extracted read-out.
+.options num_threads=1 reltol=3e-4 noopiter klu
 
 .subckt read_port BL WL VSS
 XACCESS BL  WL  MID VSS sg13_lv_nmos w=0.4u l=4u ng=1
 XDATA   MID WL  VSS VSS sg13_lv_nmos w=0.4u l=4u ng=1
 .ends read_port
 
-* The reference side runs 16 data and 4 pedestal units through the 2:1
-* read-out mirror into R_L, so its current is the corner's full scale.
 * One read port held at the bitline voltage sets the unit current, and a
-* copy of 20 times its current loads the bitline, to avoid simulating 20
-* ports. Each comparator input takes a copy of the output current into its
-* own R_L and the mirror's output capacitance, with the ramp at the foot of
-* the resistor. The copies keep the decisions out of the mirror, whose own
-* memory the column benches measure.
-.subckt full_scale OUT VB VDD VSS
+* copy of v(UNITS) times its current loads the bitline, so the mirror
+* carries the corner's own current for any column state without simulating
+* ports.
+.subckt read_side OUT VB VDD VSS UNITS
 xmirror RBL OUT VB VDD readout_mirror
 Ecopy PORT VSS RBL VSS 1
 Vunit PORT BL 0
 XPORT BL VDD VSS read_port
-Gfull RBL VSS CUR='20 * i(Vunit)'
-.ends full_scale
+Gside RBL VSS CUR='v(UNITS) * i(Vunit)'
+.ends read_side
 
-* supply, clock and equaliser
-Vdd VDD 0 {vsupply}
+* supply, bias and the column state's units of current
+Vdd    VDD   0 {vsupply}
+Vunits UNITS 0 4.25
 xbias VDD VB 0 cascode_bias
-Vclk CLK 0 PULSE(0 {vsupply} {tsettle} 50p 50p {tstep-tsettle-100p} {tstep})
 
-* As in the column, the inputs are shorted for the first 3 ns of each step,
-* which clears the kickback of the last decision. The equaliser is off in
-* the operating point, so the ramp is centred on the settled inputs.
-Veq EQ 0 PULSE(0 1 1p 50p 50p 3n {tstep})
-Beq INP INN I = v(INP, INN) * v(EQ) / 500
+* clock, strobes every period
+.param period = {thigh+tlow+2*tedge}
+Vclk CLK 0 PULSE(0 {vsupply} {tfirst} {tedge} {tedge} {thigh} {period})
 
 * Reference side and inputs, INP on the compute side, INN on the reference
-* side. Each R_L is one load of load_pair, two rppd segments in series,
-* written out because the ramp drives the foot of each load on its own.
-xside OUT VB VDD 0 full_scale
+* side. The read-out side runs units of current through the 2:1 mirror
+* into its own R_L, and each input takes a copy into its own R_L and the
+* mirror's output capacitance. Each R_L is one load of load_pair, two rppd
+* segments in series, written out because a source drives its foot.
+xside OUT VB VDD 0 UNITS read_side
 Vref OUT LOAD 0
 XRL1 LOAD MIDR 0 rppd w={rl_w} l={rl_l}
 XRL2 MIDR 0    0 rppd w={rl_w} l={rl_l}
@@ -66,19 +69,13 @@ XRLN1 INN  MIDN  0 rppd w={rl_w} l={rl_l}
 XRLN2 MIDN FOOTN 0 rppd w={rl_w} l={rl_l}
 Cinn INN 0 {c_mirror}
 
-* The ramp rests half a strobe at its peak, so the strobes of the falling
-* ramp fall between those of the rising one and the mean of the two
-* crossings halves the step error.
-.param tpeak   = {tlead+tstep*nramp}
-.param tturn   = {tpeak+tstep/2}
-.param tend    = {tturn+tstep*nramp}
-.param peak    = {span/4}
-.param mid     = {centre/2}
-Vfootp FOOTP 0 PWL(0 {mid-peak} {tlead} {mid-peak} {tpeak} {mid+peak} {tturn} {mid+peak} {tend} {mid-peak})
-Vfootn FOOTN 0 PWL(0 {peak-mid} {tlead} {peak-mid} {tpeak} {-peak-mid} {tturn} {-peak-mid} {tend} {peak-mid})
+* The feet set the difference, from a source that the trials alter.
+Vdiff  DIFF  0 0
+Bfootp FOOTP 0 V = 0.5 * v(DIFF)
+Bfootn FOOTN 0 V = -0.5 * v(DIFF)
 
-* device under test
-xdut INP INN CLK DOUT VDD 0 sense_comparator
+* device under test, preamplifier always on
+xdut INP INN CLK VDD DOUT VDD 0 sense_comparator
 Cdout DOUT 0 10f
 
 .include comparator_measure.inc

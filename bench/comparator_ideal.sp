@@ -2,60 +2,68 @@
 * comparator_ideal.sp    Comparator offset with ideal input sources
 * ----------------------------------------------------------------------------
 
-.param vsupply = {vdd}
-.param tstep   = 32n
-.param tsettle = 16n
-.param nlead   = 2
-.param tlead   = {nlead*tstep}
-.param nramp   = 40
-.param span    = 12m
-.param centre  = 0
-.param rl_w    = 4.2u
-.param rl_l    = 52u
+.param vsupply   = {vdd}
+.param tfirst    = 0.1n
+.param thigh     = 20n
+.param tlow      = 20n
+.param tread     = 12n
+.param tedge     = 100p
+.param span      = 2.5m
+.param trials    = 6
+.param overdrive = 1m
+.param push      = 1.5u
+.param rl_w      = 4.2u
+.param rl_l      = 52u
 
-.options num_threads=1 reltol=1e-4
+* A decision within 50 uV of the trip point can come out either way at
+* reltol 1e-3, and is clean at 3e-4. The first Newton attempt of the
+* operating point never converges on this circuit, so it is skipped for
+* gmin stepping. KLU gives the same trip points as the default solver to
+* 1 nV and saves a tenth of the time on the extracted read-out.
+.options num_threads=1 reltol=3e-4 noopiter klu
 
 .subckt read_port BL WL VSS
 XACCESS BL  WL  MID VSS sg13_lv_nmos w=0.4u l=4u ng=1
 XDATA   MID WL  VSS VSS sg13_lv_nmos w=0.4u l=4u ng=1
 .ends read_port
 
-* The common mode is the full-scale output of one read-out side at the
-* corner, 20 units through the 2:1 mirror into R_L, copied to both inputs
-* by ideal sources with the ramp between them, so the inputs take no
-* kickback. R_L is one load of load_pair, two rppd segments in series.
-.subckt full_scale OUT VB VDD VSS
+* One read port held at the bitline voltage sets the unit current, and a
+* copy of v(UNITS) times its current loads the bitline, so the mirror
+* carries the corner's own current for any column state without simulating
+* ports.
+.subckt read_side OUT VB VDD VSS UNITS
 xmirror RBL OUT VB VDD readout_mirror
 Ecopy PORT VSS RBL VSS 1
 Vunit PORT BL 0
 XPORT BL VDD VSS read_port
-Gfull RBL VSS CUR='20 * i(Vunit)'
-XRL1 OUT MID VSS rppd w={rl_w} l={rl_l}
-XRL2 MID VSS VSS rppd w={rl_w} l={rl_l}
-.ends full_scale
+Gside RBL VSS CUR='v(UNITS) * i(Vunit)'
+.ends read_side
 
-* supply and clock
-Vdd VDD 0 {vsupply}
+* supply, bias and the column state's units of current
+Vdd    VDD   0 {vsupply}
+Vunits UNITS 0 4.25
 xbias VDD VB 0 cascode_bias
-Vclk CLK 0 PULSE(0 {vsupply} {tsettle} 50p 50p {tstep-tsettle-100p} {tstep})
 
-* inputs, INP on the compute side, INN on the reference side
-xside CM VB VDD 0 full_scale
-Einp INP CM FOOTN 0 -1
-Einn INN CM FOOTN 0 1
+* clock, strobes every period
+.param period = {thigh+tlow+2*tedge}
+Vclk CLK 0 PULSE(0 {vsupply} {tfirst} {tedge} {tedge} {thigh} {period})
 
-* The ramp rests half a strobe at its peak, so the strobes of the falling
-* ramp fall between those of the rising one and the mean of the two
-* crossings halves the step error.
-.param tpeak   = {tlead+tstep*nramp}
-.param tturn   = {tpeak+tstep/2}
-.param tend    = {tturn+tstep*nramp}
-.param peak    = {span/4}
-.param mid     = {centre/2}
-Vfootn FOOTN 0 PWL(0 {peak-mid} {tlead} {peak-mid} {tpeak} {-peak-mid} {tturn} {-peak-mid} {tend} {peak-mid})
+* The common mode is the output of one read-out side into its own R_L, one
+* load of load_pair, copied to both inputs by ideal sources with the foot
+* difference between them, so the inputs take no kickback.
+xside OUT VB VDD 0 UNITS read_side
+XRL1 OUT MID 0 rppd w={rl_w} l={rl_l}
+XRL2 MID 0   0 rppd w={rl_w} l={rl_l}
+Einp INP OUT FOOTP 0 1
+Einn INN OUT FOOTN 0 1
 
-* device under test
-xdut INP INN CLK DOUT VDD 0 sense_comparator
+* The feet set the difference, from a source that the trials alter.
+Vdiff  DIFF  0 0
+Bfootp FOOTP 0 V = 0.5 * v(DIFF)
+Bfootn FOOTN 0 V = -0.5 * v(DIFF)
+
+* device under test, preamplifier always on
+xdut INP INN CLK VDD DOUT VDD 0 sense_comparator
 Cdout DOUT 0 10f
 
 .include comparator_measure.inc

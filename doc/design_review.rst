@@ -821,8 +821,9 @@ project's own study of the revision-3 column showed it open. Its review
 recorded items 16 to 25, and Table 12 gives those that the read-out carries,
 items 16, 18, 20, 21 and 24, with the fix as built and the test or run that
 covers each. Items 17, 19, 22, 23 and 25 concern the comparator's
-preamplifier, the comparator in the column and the column's idle current,
-and are carried by the comparator and column work that follows.
+preamplifier, the comparator in the column and the column's idle current.
+Items 17, 19 and 25 are carried by the comparator of revision 5 (Section
+7), and items 22 and 23 by the column work that follows.
 
 .. table:: Table 12: Faults of revision 4 carried by the read-out
 
@@ -876,6 +877,96 @@ and are carried by the comparator and column work that follows.
    |       | text said 1/32.                       |            | datasheet give 1/64.              | the 1.0 % of gain_err, from    |
    |       |                                       |            |                                   | 1.259 % to 2.122 % (Read-out   |
    |       |                                       |            |                                   | mirror gain, run F2).          |
+   +-------+---------------------------------------+------------+-----------------------------------+--------------------------------+
+
+No limit of the specification was eased for any of them.
+
+
+7 Review of revision 5
+======================
+
+Revision 5 of the plan re-sized the comparator for the decision time and
+restated the CI budget from measured costs. Its reviews recorded the
+comparator's own findings, items 17, 19, 25, 28 and 31 to 35, and the
+comparator's part of item 20, and Table 13 gives them with the fix as
+built in ``sense_comparator`` revision 5 and the test or run that covers
+each. Runs G1, H1, O1, P1, P2, Q1 to Q3 and X1 are those of the comparator's
+study on the schematic (Sense comparator, Sections 6 to 8), and runs S8,
+T1 and X2 are extracted runs of its datasheet. Every run is listed in
+the datasheet's Section 11.
+
+.. table:: Table 13: Faults carried by the comparator of revision 5
+
+   +-------+---------------------------------------+------------+-----------------------------------+--------------------------------+
+   | No.   | Failing case                          | Severity   | Fix                               | Covered by                     |
+   +=======+=======================================+============+===================================+================================+
+   | 17    | The StrongARM alone behind R_L missed | serious    | A PMOS preamplifier ahead of the  | Row comp_offset on the         |
+   |       | comp_offset at ss_hot, +2.08 mV for   |            | StrongARM, whose pair is two      | extracted cell at five corners |
+   |       | the mean plus three sigma, because    |            | islands per side with no keeper.  | and both common modes (run     |
+   |       | its drains fed back onto the inputs   |            |                                   | S8): bounds within -0.728 mV   |
+   |       | through about 67 fF of gate-drain     |            |                                   | and +0.763 mV, least room 0.74 |
+   |       | capacitance.                          |            |                                   | mV at fs.                      |
+   +-------+---------------------------------------+------------+-----------------------------------+--------------------------------+
+   | 19    | A PMOS preamplifier with rppd loads   | serious    | Split loads: four NMOS current    | Run G1: gain 7.05 to 7.37 over |
+   |       | to VSS lost its gain at the (0,0)     |            | sources per side from a replica   | the ss_hot range, 9.18 to      |
+   |       | common mode of ff, 125 C, 1.08 V,     |            | of one tail unit, and rppd loads  | 10.05 at tt, 9.9 to 12.6 at    |
+   |       | where VM is near 0.05 V and the pair  |            | of W 2 um, L 100 um that carry    | ff_cold, 3.64 at 0.05 V at ff, |
+   |       | left saturation (gain 0.35).          |            | the rest. The pair's n-well stays | 125 C, 1.08 V. comp_offset at  |
+   |       |                                       |            | on VDD.                           | the (0,0) and (16,16) common   |
+   |       |                                       |            |                                   | modes (run S8); the crossing,  |
+   |       |                                       |            |                                   | runs X1 and X2.                |
+   +-------+---------------------------------------+------------+-----------------------------------+--------------------------------+
+   | 20    | One sample of the comparator bench    | serious    | The ramp is replaced by a         | Run T1: 8.3 s of one thread    |
+   |       | with the preamplifier took 19.6 s of  |            | bisection of two-strobe trials at | per extracted sample with both |
+   |       | one thread, 17 minutes on two cores   |            | each common mode.                 | common modes on a quiet        |
+   |       | for its 105 runs.                     |            |                                   | machine, 9.1 s to 11.0 s with  |
+   |       |                                       |            |                                   | other work on the host,        |
+   |       |                                       |            |                                   | against 31 s to 35 s for one   |
+   |       |                                       |            |                                   | common mode of the ramp.       |
+   +-------+---------------------------------------+------------+-----------------------------------+--------------------------------+
+   | 25    | rppd loads of L 90 um alone (gain     | serious    | The split loads of item 19 and    | Run O1: sigma 0.297 mV and     |
+   |       | 3.85 at ss_hot) with four StrongARM   |            | cross-coupled MIM capacitors, 8.2 | bounds -0.79 / +1.00 mV at the |
+   |       | islands per side gave bounds of -1.75 |            | um square, from each input to the | (0,0) common mode at ss_hot,   |
+   |       | mV and -1.80 mV at ss_hot through the |            | opposite output.                  | schematic; run S8 extracted.   |
+   |       | read-out.                             |            |                                   |                                |
+   +-------+---------------------------------------+------------+-----------------------------------+--------------------------------+
+   | 28    | A ramp over 3 mV at 0.15 mV per       | serious    | Bisection of about seven trials   | Run T1 and the CI wall time of |
+   |       | strobe needs 41 strobes per common    |            | per common mode, each a           | the closing note.              |
+   |       | mode, about 33 s per sample and 29    |            | transient of two strobes from the |                                |
+   |       | minutes of CI.                        |            | operating point.                  |                                |
+   +-------+---------------------------------------+------------+-----------------------------------+--------------------------------+
+   | 31    | The revision-4 comparator (six PMOS   | serious    | MIM neutralisation, a tail of 18  | Run Q1: VM - VR at 25.20 ns,   |
+   |       | neutralising devices per side, tail   |            | islands and loads of L 100 um.    | the referred output at 33.15   |
+   |       | of 12 islands, loads of L 150 um)     |            |                                   | ns for (16,15) to (16,16) and  |
+   |       | left about 49 ns of decision time at  |            |                                   | 30.40 ns for (0,0) to (1,0),   |
+   |       | ss_hot before extraction.             |            |                                   | 43.22 ns for revision 4; run   |
+   |       |                                       |            |                                   | Q2: clock-to-DOUT 5.95 ns.     |
+   +-------+---------------------------------------+------------+-----------------------------------+--------------------------------+
+   | 32    | A StrongARM alone would save the      | serious    | The preamplifier stays.           | Run O1: bounds -1.95 / +2.72   |
+   |       | preamplifier's delay, but it misses   |            |                                   | mV at (0,0) and -1.47 / +2.00  |
+   |       | comp_offset at the (0,0) common mode. |            |                                   | mV at (16,16) at ss_hot for    |
+   |       |                                       |            |                                   | the StrongARM with 5.5 um MIM  |
+   |       |                                       |            |                                   | neutralisation, schematic.     |
+   +-------+---------------------------------------+------------+-----------------------------------+--------------------------------+
+   | 33    | Timing VM - VR reads about 7 ns early | serious    | The decision time is taken on the | Run Q1, whose decks divide the |
+   |       | because the preamplifier lags.        |            | preamplifier's output divided by  | output by the gain of a DC     |
+   |       |                                       |            | its gain from a DC operating      | operating point at the final   |
+   |       |                                       |            | point at the final state.         | state: lag 7.96 ns and 6.08    |
+   |       |                                       |            |                                   | ns. mac_decision once built.   |
+   +-------+---------------------------------------+------------+-----------------------------------+--------------------------------+
+   | 34    | With PED cutting the whole bias, the  | serious    | PED cuts only the tail (XPS joins | Run Q3: 10.4 uA at tt with PED |
+   |       | gates of the NMOS loads would charge  |            | TG to BP while PED is high, XPU   | low; the wake case of          |
+   |       | from one tail unit for about 1 us,    |            | pulls TG to VDD while it is low); | mac_decision's long form, and  |
+   |       | longer than t_wake.                   |            | the bias diode and both replicas  | mac_transfer and write_read    |
+   |       |                                       |            | stay on.                          | from an idle column, once      |
+   |       |                                       |            |                                   | built.                         |
+   +-------+---------------------------------------+------------+-----------------------------------+--------------------------------+
+   | 35    | The output common mode left the pair  | serious    | Four load islands kept; the fifth | Runs X1 (schematic) and X2     |
+   |       | about 0.11 V of source-drain voltage  |            | is the fallback.                  | (extracted): at the (0,0)      |
+   |       | at 0.05 V at ff, 125 C, 1.08 V, with  |            |                                   | common mode of 0.071 V and a   |
+   |       | a gain near 3.                        |            |                                   | gain of 4.75, bounds -0.883 mV |
+   |       |                                       |            |                                   | and +0.815 mV over 20          |
+   |       |                                       |            |                                   | extracted samples.             |
    +-------+---------------------------------------+------------+-----------------------------------+--------------------------------+
 
 No limit of the specification was eased for any of them.

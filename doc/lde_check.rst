@@ -166,14 +166,19 @@ Every generated cell passes with no violation in run L1, which is
 ``make lde`` on the generators of the commit that adds this report, in
 run L2, the same command on the commit that brings the wide-swing read-out
 mirror, and in run L3, the check on every cell of the commit that brings
-the 8:4 read-out mirror and ``load_pair``. Table 3 summarises the groups,
-with the least n-well distance of each side over the group's members. The
-``readout_mirror`` rows come from run L3 and the others from run L1.
+the 8:4 read-out mirror and ``load_pair``. Run L4 is ``make lde`` on the
+commit that brings the comparator of revision 5 with its preamplifier, and
+every cell passes there too. Table 3 summarises the groups, with the least
+n-well distance of each side over the group's members. The
+``readout_mirror`` rows come from run L3, the ``sense_comparator`` rows
+from run L4 and the others from run L1. The comparator's resistor group
+``pre_rload`` (four segments of W 2 um, L 50 um, one dummy at each end,
+spacing 0.500 um) is given in its own datasheet.
 ``cascode_bias`` holds no matched group, its entry in the group list is
 empty, and run L3 reports ``violations = 0`` for it. The arrays are described in the array's own
 datasheet.
 
-.. table:: Table 3: Matched groups of the generated cells (runs L1 and L3)
+.. table:: Table 3: Matched groups of the generated cells (runs L1, L3 and L4)
 
    +------------------+-----------------+---------+--------+--------+-------+-------+---------+---------------------------------+
    | Cell             | Group           | Members | W (um) | L (um) | SA =  | Dummy | Spacing | Least n-well distance (um),     |
@@ -188,7 +193,13 @@ datasheet.
    +------------------+-----------------+---------+--------+--------+-------+-------+---------+---------------------------------+
    | mirror_1to4      | mirror          | 10      | 4.000  | 2.000  | 0.400 | 2 / 2 | 0.420   | 7.940 / 7.940 / 3.620 / 3.000   |
    +------------------+-----------------+---------+--------+--------+-------+-------+---------+---------------------------------+
-   | sense_comparator | pair            | 16      | 16.000 | 0.550  | 0.400 | 2 / 2 | 0.420   | 5.040 / 5.040 / 6.420 / 3.000   |
+   | sense_comparator | pre_pair        | 24      | 16.000 | 1.000  | 0.400 | 2 / 2 | 0.420   | 5.940 / 5.940 / 6.420 / 3.000   |
+   +------------------+-----------------+---------+--------+--------+-------+-------+---------+---------------------------------+
+   | sense_comparator | pre_tail        | 20      | 8.000  | 1.000  | 0.400 | 2 / 2 | 0.420   | 5.940 / 5.940 / 5.170 / 3.000   |
+   +------------------+-----------------+---------+--------+--------+-------+-------+---------+---------------------------------+
+   | sense_comparator | pre_load        | 9       | 6.000  | 12.000 | 0.400 | 1 / 1 | 0.420   | NMOS, not measured              |
+   +------------------+-----------------+---------+--------+--------+-------+-------+---------+---------------------------------+
+   | sense_comparator | pair            | 4       | 16.000 | 0.550  | 0.400 | 2 / 2 | 0.420   | 5.040 / 5.040 / 6.420 / 3.000   |
    +------------------+-----------------+---------+--------+--------+-------+-------+---------+---------------------------------+
    | sense_comparator | latch_p         | 4       | 8.000  | 0.550  | 0.400 | 2 / 2 | 0.420   | 5.040 / 5.040 / 5.170 / 3.000   |
    +------------------+-----------------+---------+--------+--------+-------+-------+---------+---------------------------------+
@@ -202,8 +213,8 @@ gate. The row ``latch_p`` holds a dummy between its two halves
 sides.
 
 The check's output for each cell follows, copied from
-``build/lde/CELL.txt`` without change, from run L3 for ``readout_mirror``
-and from run L1 for the others.
+``build/lde/CELL.txt`` without change, from run L3 for ``readout_mirror``,
+from run L4 for ``sense_comparator`` and from run L1 for the others.
 
 ::
 
@@ -267,30 +278,78 @@ and from run L1 for the others.
 
    cell sense_comparator
    group            role gate_um               w_um    l_um   sa_um   sb_um dummy space_a space_b  well_l  well_r  well_b  well_t
-   latch_n          A    (-10.660, -70.380)   8.000   0.550   0.400   0.400   2/2   0.420   0.420       -       -       -       -
-   latch_n          B    (-8.890, -70.380)    8.000   0.550   0.400   0.400   2/2   0.420   0.420       -       -       -       -
-   latch_n          B    (-7.120, -70.380)    8.000   0.550   0.400   0.400   2/2   0.420   0.420       -       -       -       -
-   latch_n          A    (-5.350, -70.380)    8.000   0.550   0.400   0.400   2/2   0.420   0.420       -       -       -       -
-   latch_p          A    (-12.670, -37.420)   8.000   0.550   0.400   0.400   2/2   0.420   0.420   5.040  12.120   5.170   3.000
-   latch_p          B    (-10.900, -37.420)   8.000   0.550   0.400   0.400   2/2   0.420   0.420   6.810  10.350   5.170   3.000
-   latch_p          B    (-7.360, -37.420)    8.000   0.550   0.400   0.400   2/2   0.420   0.420  10.350   6.810   5.170   3.000
-   latch_p          A    (-5.590, -37.420)    8.000   0.550   0.400   0.400   2/2   0.420   0.420  12.120   5.040   5.170   3.000
-   pair             A    (-32.140, -19.000)  16.000   0.550   0.400   0.400   2/2   0.420   0.420   5.040  31.590   6.420   3.000
-   pair             B    (-30.370, -19.000)  16.000   0.550   0.400   0.400   2/2   0.420   0.420   6.810  29.820   6.420   3.000
-   pair             B    (-28.600, -19.000)  16.000   0.550   0.400   0.400   2/2   0.420   0.420   8.580  28.050   6.420   3.000
-   pair             A    (-26.830, -19.000)  16.000   0.550   0.400   0.400   2/2   0.420   0.420  10.350  26.280   6.420   3.000
-   pair             A    (-25.060, -19.000)  16.000   0.550   0.400   0.400   2/2   0.420   0.420  12.120  24.510   6.420   3.000
-   pair             B    (-23.290, -19.000)  16.000   0.550   0.400   0.400   2/2   0.420   0.420  13.890  22.740   6.420   3.000
-   pair             B    (-21.520, -19.000)  16.000   0.550   0.400   0.400   2/2   0.420   0.420  15.660  20.970   6.420   3.000
-   pair             A    (-19.750, -19.000)  16.000   0.550   0.400   0.400   2/2   0.420   0.420  17.430  19.200   6.420   3.000
-   pair             A    (-17.980, -19.000)  16.000   0.550   0.400   0.400   2/2   0.420   0.420  19.200  17.430   6.420   3.000
-   pair             B    (-16.210, -19.000)  16.000   0.550   0.400   0.400   2/2   0.420   0.420  20.970  15.660   6.420   3.000
-   pair             B    (-14.440, -19.000)  16.000   0.550   0.400   0.400   2/2   0.420   0.420  22.740  13.890   6.420   3.000
-   pair             A    (-12.670, -19.000)  16.000   0.550   0.400   0.400   2/2   0.420   0.420  24.510  12.120   6.420   3.000
-   pair             A    (-10.900, -19.000)  16.000   0.550   0.400   0.400   2/2   0.420   0.420  26.280  10.350   6.420   3.000
-   pair             B    (-9.130, -19.000)   16.000   0.550   0.400   0.400   2/2   0.420   0.420  28.050   8.580   6.420   3.000
-   pair             B    (-7.360, -19.000)   16.000   0.550   0.400   0.400   2/2   0.420   0.420  29.820   6.810   6.420   3.000
-   pair             A    (-5.590, -19.000)   16.000   0.550   0.400   0.400   2/2   0.420   0.420  31.590   5.040   6.420   3.000
+   latch_n          A    (4.800, -140.610)    8.000   0.550   0.400   0.400   2/2   0.420   0.420       -       -       -       -
+   latch_n          B    (6.570, -140.610)    8.000   0.550   0.400   0.400   2/2   0.420   0.420       -       -       -       -
+   latch_n          B    (8.340, -140.610)    8.000   0.550   0.400   0.400   2/2   0.420   0.420       -       -       -       -
+   latch_n          A    (10.110, -140.610)   8.000   0.550   0.400   0.400   2/2   0.420   0.420       -       -       -       -
+   latch_p          A    (5.040, -106.950)    8.000   0.550   0.400   0.400   2/2   0.420   0.420   5.040  12.120   5.170   3.000
+   latch_p          B    (6.810, -106.950)    8.000   0.550   0.400   0.400   2/2   0.420   0.420   6.810  10.350   5.170   3.000
+   latch_p          B    (10.350, -106.950)   8.000   0.550   0.400   0.400   2/2   0.420   0.420  10.350   6.810   5.170   3.000
+   latch_p          A    (12.120, -106.950)   8.000   0.550   0.400   0.400   2/2   0.420   0.420  12.120   5.040   5.170   3.000
+   pair             A    (5.040, -88.530)    16.000   0.550   0.400   0.400   2/2   0.420   0.420   5.040  10.350   6.420   3.000
+   pair             B    (6.810, -88.530)    16.000   0.550   0.400   0.400   2/2   0.420   0.420   6.810   8.580   6.420   3.000
+   pair             B    (8.580, -88.530)    16.000   0.550   0.400   0.400   2/2   0.420   0.420   8.580   6.810   6.420   3.000
+   pair             A    (10.350, -88.530)   16.000   0.550   0.400   0.400   2/2   0.420   0.420  10.350   5.040   6.420   3.000
+   pre_load         A    (14.480, -50.630)    6.000  12.000   0.400   0.400   1/1   0.420   0.420       -       -       -       -
+   pre_load         B    (27.700, -50.630)    6.000  12.000   0.400   0.400   1/1   0.420   0.420       -       -       -       -
+   pre_load         R    (40.920, -50.630)    6.000  12.000   0.400   0.400   1/1   0.420   0.420       -       -       -       -
+   pre_load         B    (54.140, -50.630)    6.000  12.000   0.400   0.400   1/1   0.420   0.420       -       -       -       -
+   pre_load         A    (67.360, -50.630)    6.000  12.000   0.400   0.400   1/1   0.420   0.420       -       -       -       -
+   pre_load         B    (14.480, -63.600)    6.000  12.000   0.400   0.400   1/1   0.420   0.420       -       -       -       -
+   pre_load         A    (27.700, -63.600)    6.000  12.000   0.400   0.400   1/1   0.420   0.420       -       -       -       -
+   pre_load         A    (54.140, -63.600)    6.000  12.000   0.400   0.400   1/1   0.420   0.420       -       -       -       -
+   pre_load         B    (67.360, -63.600)    6.000  12.000   0.400   0.400   1/1   0.420   0.420       -       -       -       -
+   pre_pair         A    (5.940, -19.000)    16.000   1.000   0.400   0.400   2/2   0.420   0.420   5.940  57.000   6.420   3.000
+   pre_pair         B    (8.160, -19.000)    16.000   1.000   0.400   0.400   2/2   0.420   0.420   8.160  54.780   6.420   3.000
+   pre_pair         B    (10.380, -19.000)   16.000   1.000   0.400   0.400   2/2   0.420   0.420  10.380  52.560   6.420   3.000
+   pre_pair         A    (12.600, -19.000)   16.000   1.000   0.400   0.400   2/2   0.420   0.420  12.600  50.340   6.420   3.000
+   pre_pair         A    (14.820, -19.000)   16.000   1.000   0.400   0.400   2/2   0.420   0.420  14.820  48.120   6.420   3.000
+   pre_pair         B    (17.040, -19.000)   16.000   1.000   0.400   0.400   2/2   0.420   0.420  17.040  45.900   6.420   3.000
+   pre_pair         B    (19.260, -19.000)   16.000   1.000   0.400   0.400   2/2   0.420   0.420  19.260  43.680   6.420   3.000
+   pre_pair         A    (21.480, -19.000)   16.000   1.000   0.400   0.400   2/2   0.420   0.420  21.480  41.460   6.420   3.000
+   pre_pair         A    (23.700, -19.000)   16.000   1.000   0.400   0.400   2/2   0.420   0.420  23.700  39.240   6.420   3.000
+   pre_pair         B    (25.920, -19.000)   16.000   1.000   0.400   0.400   2/2   0.420   0.420  25.920  37.020   6.420   3.000
+   pre_pair         B    (28.140, -19.000)   16.000   1.000   0.400   0.400   2/2   0.420   0.420  28.140  34.800   6.420   3.000
+   pre_pair         A    (30.360, -19.000)   16.000   1.000   0.400   0.400   2/2   0.420   0.420  30.360  32.580   6.420   3.000
+   pre_pair         A    (32.580, -19.000)   16.000   1.000   0.400   0.400   2/2   0.420   0.420  32.580  30.360   6.420   3.000
+   pre_pair         B    (34.800, -19.000)   16.000   1.000   0.400   0.400   2/2   0.420   0.420  34.800  28.140   6.420   3.000
+   pre_pair         B    (37.020, -19.000)   16.000   1.000   0.400   0.400   2/2   0.420   0.420  37.020  25.920   6.420   3.000
+   pre_pair         A    (39.240, -19.000)   16.000   1.000   0.400   0.400   2/2   0.420   0.420  39.240  23.700   6.420   3.000
+   pre_pair         A    (41.460, -19.000)   16.000   1.000   0.400   0.400   2/2   0.420   0.420  41.460  21.480   6.420   3.000
+   pre_pair         B    (43.680, -19.000)   16.000   1.000   0.400   0.400   2/2   0.420   0.420  43.680  19.260   6.420   3.000
+   pre_pair         B    (45.900, -19.000)   16.000   1.000   0.400   0.400   2/2   0.420   0.420  45.900  17.040   6.420   3.000
+   pre_pair         A    (48.120, -19.000)   16.000   1.000   0.400   0.400   2/2   0.420   0.420  48.120  14.820   6.420   3.000
+   pre_pair         A    (50.340, -19.000)   16.000   1.000   0.400   0.400   2/2   0.420   0.420  50.340  12.600   6.420   3.000
+   pre_pair         B    (52.560, -19.000)   16.000   1.000   0.400   0.400   2/2   0.420   0.420  52.560  10.380   6.420   3.000
+   pre_pair         B    (54.780, -19.000)   16.000   1.000   0.400   0.400   2/2   0.420   0.420  54.780   8.160   6.420   3.000
+   pre_pair         A    (57.000, -19.000)   16.000   1.000   0.400   0.400   2/2   0.420   0.420  57.000   5.940   6.420   3.000
+   pre_tail         T    (5.940, -37.420)     8.000   1.000   0.400   0.400   2/2   0.420   0.420   5.940  48.120   5.170   3.000
+   pre_tail         T    (8.160, -37.420)     8.000   1.000   0.400   0.400   2/2   0.420   0.420   8.160  45.900   5.170   3.000
+   pre_tail         T    (10.380, -37.420)    8.000   1.000   0.400   0.400   2/2   0.420   0.420  10.380  43.680   5.170   3.000
+   pre_tail         T    (12.600, -37.420)    8.000   1.000   0.400   0.400   2/2   0.420   0.420  12.600  41.460   5.170   3.000
+   pre_tail         T    (14.820, -37.420)    8.000   1.000   0.400   0.400   2/2   0.420   0.420  14.820  39.240   5.170   3.000
+   pre_tail         T    (17.040, -37.420)    8.000   1.000   0.400   0.400   2/2   0.420   0.420  17.040  37.020   5.170   3.000
+   pre_tail         T    (19.260, -37.420)    8.000   1.000   0.400   0.400   2/2   0.420   0.420  19.260  34.800   5.170   3.000
+   pre_tail         T    (21.480, -37.420)    8.000   1.000   0.400   0.400   2/2   0.420   0.420  21.480  32.580   5.170   3.000
+   pre_tail         T    (23.700, -37.420)    8.000   1.000   0.400   0.400   2/2   0.420   0.420  23.700  30.360   5.170   3.000
+   pre_tail         B    (25.920, -37.420)    8.000   1.000   0.400   0.400   2/2   0.420   0.420  25.920  28.140   5.170   3.000
+   pre_tail         R    (28.140, -37.420)    8.000   1.000   0.400   0.400   2/2   0.420   0.420  28.140  25.920   5.170   3.000
+   pre_tail         T    (30.360, -37.420)    8.000   1.000   0.400   0.400   2/2   0.420   0.420  30.360  23.700   5.170   3.000
+   pre_tail         T    (32.580, -37.420)    8.000   1.000   0.400   0.400   2/2   0.420   0.420  32.580  21.480   5.170   3.000
+   pre_tail         T    (34.800, -37.420)    8.000   1.000   0.400   0.400   2/2   0.420   0.420  34.800  19.260   5.170   3.000
+   pre_tail         T    (37.020, -37.420)    8.000   1.000   0.400   0.400   2/2   0.420   0.420  37.020  17.040   5.170   3.000
+   pre_tail         T    (39.240, -37.420)    8.000   1.000   0.400   0.400   2/2   0.420   0.420  39.240  14.820   5.170   3.000
+   pre_tail         T    (41.460, -37.420)    8.000   1.000   0.400   0.400   2/2   0.420   0.420  41.460  12.600   5.170   3.000
+   pre_tail         T    (43.680, -37.420)    8.000   1.000   0.400   0.400   2/2   0.420   0.420  43.680  10.380   5.170   3.000
+   pre_tail         T    (45.900, -37.420)    8.000   1.000   0.400   0.400   2/2   0.420   0.420  45.900   8.160   5.170   3.000
+   pre_tail         T    (48.120, -37.420)    8.000   1.000   0.400   0.400   2/2   0.420   0.420  48.120   5.940   5.170   3.000
+   group            role body_um               w_um    l_um dummy space_a space_b
+   pre_rload        D    (30.370, -122.770)   2.000  50.000   1/1  10.620   0.500
+   pre_rload        A    (32.870, -122.770)   2.000  50.000   1/1   0.500   0.500
+   pre_rload        B    (35.370, -122.770)   2.000  50.000   1/1   0.500   0.500
+   pre_rload        B    (37.870, -122.770)   2.000  50.000   1/1   0.500   0.500
+   pre_rload        A    (40.370, -122.770)   2.000  50.000   1/1   0.500   0.500
+   pre_rload        D    (42.870, -122.770)   2.000  50.000   1/1   0.500   3.720
    violations = 0
 
 The resistor groups were added to the check after runs L1 and L2. Run L3

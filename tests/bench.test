@@ -155,9 +155,10 @@ namespace eval comparator {
     variable delay_deck [file join [file dirname $bench::tests] bench comparator_delay.sp]
 }
 
-# Runs a comparator bench on stand-ins for the mirror, the kit devices and
-# the comparator, with the stand-in's parameters, and returns the exit
-# status and the figures. An empty standin leaves the comparator out.
+# Runs a comparator bench on stand-ins for the mirror, the load pair, the
+# kit devices and the comparator, with the stand-in's parameters, and
+# returns the exit status and the figures. An empty standin leaves the
+# comparator out.
 proc comparator::run {name deck standin params} {
     variable cases
     set folder [file join [tcltest::temporaryDirectory] bench $name]
@@ -176,7 +177,7 @@ proc comparator::run {name deck standin params} {
 
     set lines [list "comparator bench on stand-ins, $name" \
         ".param vdd=1.2 err_mid_pct=0 err_full_pct=0 $params"]
-    foreach file [list readout_standin nmos_standin rppd_standin cascode_standin] {
+    foreach file {readout_standin nmos_standin rppd_standin cascode_standin load_pair_standin} {
         lappend lines ".include \"[file join $cases $file.spice]\""
     }
     if {$standin ne ""} {
@@ -215,67 +216,106 @@ proc comparator::figure {name deck standin params key} {
     return [dict get $figures $key]
 }
 
+# The stand-in's read-out puts (0,0) near 0.07 V and (16,16) near 0.33 V,
+# so a split at 0.2 V gives each common mode its own offset and gain.
+proc comparator::standin {low high {gain_low 7} {gain_high 7} {delay 1}} {
+    return "cm_split=0.2 rise_ns=$delay fall_ns=$delay offset_low_mv=$low\
+        offset_high_mv=$high gain_low=$gain_low gain_high=$gain_high"
+}
+
+proc comparator::offsets {name params} {
+    variable offset_deck
+    variable cases
+    run $name $offset_deck [file join $cases comparator_standin.spice] $params
+}
+
 proc comparator::offset {name params {key offset_mv}} {
     variable offset_deck
     variable cases
-    figure $name $offset_deck [file join $cases comparator_standin.spice] \
-        "rise_ns=1 fall_ns=1 hysteresis_mv=0 $params" $key
+    figure $name $offset_deck [file join $cases comparator_standin.spice] $params $key
 }
 
-# The ramp moves 0.3 mV per strobe and the two ramps interleave, so the
-# mean of the crossings lies within a quarter step and each crossing, or
-# their difference, within half a step or one step.
+# Six trials over 5 mV leave a final interval of 78 uV, so the offset, its
+# middle, lies within half of it of the stand-in's.
 proc comparator::near {expected actual} {
-    expr {[string is double -strict $actual] && abs($actual - $expected) <= 0.08}
+    expr {[string is double -strict $actual] && abs($actual - $expected) <= 0.04}
 }
-customMatch ramp comparator::near
+customMatch bisection comparator::near
 
-proc comparator::near_step {expected actual} {
-    expr {[string is double -strict $actual] && abs($actual - $expected) <= 0.31}
+proc comparator::near_all {expected actual} {
+    if {[llength $expected] != [llength $actual]} {
+        return 0
+    }
+    foreach one $expected other $actual {
+        if {![near $one $other]} {
+            return 0
+        }
+    }
+    return 1
 }
-customMatch step comparator::near_step
+customMatch bisections comparator::near_all
 
 test offset-positive {offset of the stand-in, INP side high} -constraints ngspice -body {
-    comparator::offset offset-positive offset_mv=0.8
-} -match ramp -result 0.8
+    comparator::offset offset-positive [comparator::standin 0.8 0.8]
+} -match bisection -result 0.8
 
 test offset-negative {offset of the stand-in, INN side high} -constraints ngspice -body {
-    comparator::offset offset-negative offset_mv=-0.8
-} -match ramp -result -0.8
+    comparator::offset offset-negative [comparator::standin -0.8 -0.8]
+} -match bisection -result -0.8
 
 test offset-past-limit {1.6 mV reads past the 1.5 mV limit} -constraints ngspice -body {
-    expr {[comparator::offset offset-past-limit offset_mv=1.6] > 1.5}
+    expr {[comparator::offset offset-past-limit [comparator::standin 1.6 1.6]] > 1.5}
 } -result 1
 
 test offset-past-limit-negative {-1.6 mV reads past the -1.5 mV limit} -constraints ngspice -body {
-    expr {[comparator::offset offset-past-limit-negative offset_mv=-1.6] < -1.5}
+    expr {[comparator::offset offset-past-limit-negative [comparator::standin -1.6 -1.6]] < -1.5}
 } -result 1
 
-test offset-hysteresis-mean {offset is the mean of the two ramps} -constraints ngspice -body {
-    comparator::offset offset-hysteresis-mean {offset_mv=0.3 hysteresis_mv=0.9}
-} -match ramp -result 0.3
+test offset-gain-low-at-00 {(0,0) gains less, offset_mv is its offset} -constraints ngspice -body {
+    lassign [comparator::offsets offset-gain-low-at-00 [comparator::standin 0.3 -0.6 5 8]] failed figures
+    lmap key {offset_mv offset_other_mv offset_00_mv offset_1616_mv gain_00 gain_1616} {
+        dict get $figures $key
+    }
+} -match bisections -result {0.3 -0.6 0.3 -0.6 5 8}
 
-test offset-hysteresis-sign {rising ramp crosses above the falling one} -constraints ngspice -body {
-    comparator::offset offset-hysteresis-sign {offset_mv=0.3 hysteresis_mv=0.9} hysteresis_mv
-} -match step -result 0.9
+test offset-gain-low-at-1616 {(16,16) gains less, offset_mv is its offset} -constraints ngspice -body {
+    lassign [comparator::offsets offset-gain-low-at-1616 [comparator::standin 0.3 -0.6 8 5]] failed figures
+    lmap key {offset_mv offset_other_mv offset_00_mv offset_1616_mv gain_00 gain_1616} {
+        dict get $figures $key
+    }
+} -match bisections -result {-0.6 0.3 0.3 -0.6 8 5}
 
-test offset-outside-ramp {offset beyond the ramp prints no figure} -constraints ngspice -body {
-    lassign [comparator::run offset-outside-ramp $comparator::offset_deck \
-        [file join $comparator::cases comparator_standin.spice] \
-        "rise_ns=1 fall_ns=1 hysteresis_mv=0 offset_mv=7"] failed figures
-    dict exists $figures offset_mv
-} -result 0
+test offset-common-modes {each common mode at its read-out level} -constraints ngspice -body {
+    lassign [comparator::offsets offset-common-modes [comparator::standin 0.3 0.3]] failed figures
+    list [format %.3f [dict get $figures vcm_00_v]] [format %.3f [dict get $figures vcm_1616_v]]
+} -result {0.068 0.326}
 
-test offset-outside-ramp-negative {negative offset beyond the ramp prints no figure} -constraints ngspice -body {
-    lassign [comparator::run offset-outside-ramp-negative $comparator::offset_deck \
-        [file join $comparator::cases comparator_standin.spice] \
-        "rise_ns=1 fall_ns=1 hysteresis_mv=0 offset_mv=-7"] failed figures
-    dict exists $figures offset_mv
-} -result 0
+test offset-outside-search {offset beyond the search prints no figure} -constraints ngspice -body {
+    lassign [comparator::offsets offset-outside-search [comparator::standin 7 7]] failed figures
+    list [dict exists $figures offset_mv] [dict exists $figures offset_00_mv]
+} -result {0 0}
+
+test offset-outside-search-negative {negative offset beyond the search prints no figure} -constraints ngspice -body {
+    lassign [comparator::offsets offset-outside-search-negative [comparator::standin -7 -7]] failed figures
+    list [dict exists $figures offset_mv] [dict exists $figures offset_1616_mv]
+} -result {0 0}
+
+test offset-outside-search-one {one common mode beyond the search prints no offset_mv} -constraints ngspice -body {
+    lassign [comparator::offsets offset-outside-search-one [comparator::standin 0.3 7 5 8]] failed figures
+    list [dict exists $figures offset_mv] [dict exists $figures offset_other_mv] \
+        [dict exists $figures offset_00_mv] [dict exists $figures offset_1616_mv]
+} -result {0 0 1 0}
+
+test offset-undecided {DOUT halfway at the end of evaluation prints no figure} -constraints ngspice -body {
+    lassign [comparator::offsets offset-undecided [comparator::standin 0.3 0.3 7 7 40]] failed figures
+    list [dict exists $figures offset_mv] [expr {[dict get $figures undecided] > 0}]
+} -result {0 1}
 
 test hold-kept {a latch that holds loses no decision} -constraints ngspice -body {
-    comparator::offset hold-kept offset_mv=0.8 hold_failures
-} -result 0
+    lassign [comparator::offsets hold-kept [comparator::standin 0.8 -0.8]] failed figures
+    list [dict get $figures hold_failures] [dict get $figures pushes_missed] \
+        [expr {[dict get $figures hold_margin_v] > 0.5}]
+} -result {0 0 1}
 
 test hold-lost {DOUT high in every reset, as behind a NAND latch} -constraints ngspice -body {
     set count [comparator::figure hold-lost $comparator::offset_deck \
@@ -289,7 +329,7 @@ test offset-no-comparator {no sense_comparator, run fails and prints no figure} 
 } -result {1 0}
 
 test offset-garbled-comparator {garbled comparator, run fails and prints no figure} -constraints ngspice -setup {
-    set garbled [makeFile ".subckt sense_comparator INP INN CLK DOUT VDD VSS\nBout DOUT VSS V = ((\n.ends sense_comparator\n" garbled_comparator.spice]
+    set garbled [makeFile ".subckt sense_comparator INP INN CLK PED DOUT VDD VSS\nBout DOUT VSS V = ((\n.ends sense_comparator\n" garbled_comparator.spice]
 } -body {
     lassign [comparator::run offset-garbled-comparator $comparator::offset_deck $garbled ""] failed figures
     list $failed [dict exists $figures offset_mv]
@@ -299,7 +339,7 @@ proc comparator::delay {name rise fall {key clk_dout_ns}} {
     variable delay_deck
     variable cases
     figure $name $delay_deck [file join $cases comparator_standin.spice] \
-        "offset_mv=0 hysteresis_mv=0 rise_ns=$rise fall_ns=$fall" $key
+        "cm_split=0.2 offset_low_mv=0 offset_high_mv=0 gain_low=7 gain_high=7 rise_ns=$rise fall_ns=$fall" $key
 }
 
 proc comparator::near_delay {expected actual} {
@@ -316,8 +356,12 @@ test delay-rise-slower {rising edge slower, worst is the rise} -constraints ngsp
 } -match delay -result 3.0
 
 test delay-rise-edge {rising edge read on the strobe after a 0} -constraints ngspice -body {
-    comparator::delay delay-rise-edge 2 3 clk_dout_rise_ns
+    comparator::delay delay-rise-edge 2 3 clk_dout_rise_1616_ns
 } -match delay -result 2.0
+
+test delay-fall-edge {falling edge read on the strobe after a 1} -constraints ngspice -body {
+    comparator::delay delay-fall-edge 2 3 clk_dout_fall_00_ns
+} -match delay -result 3.0
 
 test delay-no-comparator {no sense_comparator, run fails and prints no figure} -constraints ngspice -body {
     lassign [comparator::run delay-no-comparator $comparator::delay_deck "" ""] failed figures

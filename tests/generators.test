@@ -600,22 +600,60 @@ set layout [magfile::read [file join $folder build mag sense_comparator.mag]]
 set pmos_islands [support::islands $layout pmos]
 set nmos_islands [support::islands $layout nmos]
 
-test comparator-ports {every port labelled on metal} -body {
+# tracks of the main channel, left of the rows at x = 0
+proc comparator_tracks {layout} {
+    lsort -integer -index 0 [lmap track [magfile::clusters [magfile::layer_rects $layout {metal3 via2}]] {
+        if {[lindex $track 2] > 0} continue
+        set track
+    }]
+}
+
+proc comparator_names {layout box} {
+    set names {}
+    foreach label [dict get $layout labels] {
+        lassign $label layer x y text
+        if {$layer eq "metal3" && [magfile::inside [list $x $y] $box]} {
+            lappend names $text
+        }
+    }
+    return $names
+}
+
+test comparator-ports {every port and both probe labels on metal} -body {
     lsort [lmap label [dict get $layout labels] {
         if {[lindex $label 0] ni {metal2 metal3}} continue
         list [lindex $label 3] [lindex $label 0]
     }]
-} -result {{CLK metal3} {DOUT metal3} {INN metal2} {INP metal2} {VDD metal3} {VSS metal3}}
+} -result {{CLK metal3} {DOUT metal3} {INN metal2} {INP metal2} {PED metal3} {PREN metal3} {PREP metal3} {VDD metal3} {VSS metal3}}
 
-test comparator-islands {47 devices and 13 dummies} -body {
+test comparator-islands {80 PMOS and 35 NMOS islands} -body {
     list [llength $pmos_islands] [llength $nmos_islands]
-} -result {40 20}
+} -result {80 35}
 
 test comparator-groups {matched rows with dummies at both ends} -body {
-    list [support::roles [support::row $pmos_islands pair]] \
+    list [support::roles [support::row $pmos_islands pre_pair]] \
+        [support::roles [support::row $pmos_islands pre_tail]] \
+        [support::roles [support::row $pmos_islands pair]] \
         [support::roles [support::row $pmos_islands latch_p]] \
         [support::roles [support::row $nmos_islands latch_n]]
-} -result {DDABBAABBAABBAABBADD DDABDBADD DDABBADD}
+} -result {DDABBAABBAABBAABBAABBAABBADD DDTTTTTTTTTBRTTTTTTTTTDD DDABBADD DDABDBADD DDABBADD}
+
+test comparator-load-rows {NMOS loads over two rows, replica in the middle} -body {
+    set rows [dict create]
+    foreach island $nmos_islands {
+        if {[dict get $island group] ne "pre_load"} continue
+        dict lappend rows [lindex [dict get $island box] 1] $island
+    }
+    set patterns {}
+    foreach bottom [lsort -integer -decreasing [dict keys $rows]] {
+        set members [lmap island $nmos_islands {
+            if {[lindex [dict get $island box] 1] != $bottom} continue
+            set island
+        }]
+        lappend patterns [support::roles $members]
+    }
+    set patterns
+} -result {DABRBAD DBADABD}
 
 test comparator-gates {gate length and width of each matched group} -body {
     lsort -unique [lmap island [concat $pmos_islands $nmos_islands] {
@@ -623,14 +661,24 @@ test comparator-gates {gate length and width of each matched group} -body {
         lassign [dict get $island gate] gx1 gy1 gx2 gy2
         list [dict get $island group] [expr {$gx2 - $gx1}] [expr {$gy2 - $gy1}]
     }]
-} -result {{latch_n 550 8000} {latch_p 550 8000} {pair 550 16000}}
+} -result {{latch_n 550 8000} {latch_p 550 8000} {pair 550 16000} {pre_load 12000 6000} {pre_pair 1000 16000} {pre_tail 1000 8000}}
 
-test comparator-centroids {centroids of A and B coincide in every group} -body {
-    lmap {type group} {pmos pair pmos latch_p nmos latch_n} {
+test comparator-centroids {centroids of A and B coincide in every pair row} -body {
+    set result {}
+    foreach {type group} {pmos pre_pair pmos pair pmos latch_p nmos latch_n} {
         set row [support::row [set ${type}_islands] $group]
-        expr {[support::centroid $row A] eq [support::centroid $row B]}
+        lappend result [expr {[support::centroid $row A] eq [support::centroid $row B]}]
     }
-} -result {1 1 1}
+    foreach island $nmos_islands {
+        if {[dict get $island group] eq "pre_load"} {
+            dict lappend loads [lindex [dict get $island box] 1] $island
+        }
+    }
+    dict for {bottom row} $loads {
+        lappend result [expr {[support::centroid $row A] eq [support::centroid $row B]}]
+    }
+    set result
+} -result {1 1 1 1 1 1}
 
 test comparator-well {well edge at least 3.0 um from every matched PMOS gate} -body {
     set wells [magfile::layer_rects $layout nwell]
@@ -646,15 +694,15 @@ test comparator-well {well edge at least 3.0 um from every matched PMOS gate} -b
         }
     }
     list [llength $distances] [expr {[tcl::mathfunc::min {*}$distances] >= 3000}]
-} -result {20 1}
+} -result {52 1}
 
 test comparator-group-span {X, P, Q and Y tracks and both shields share one span} -body {
-    set tracks [lsort -integer -index 0 [magfile::clusters [magfile::layer_rects $layout {metal3 via2}]]]
+    set tracks [comparator_tracks $layout]
     llength [lsort -unique [lmap track [lrange $tracks end-8 end-3] {list [lindex $track 1] [lindex $track 3]}]]
 } -result 1
 
 test comparator-shields {shields at equal gaps on both sides of the group} -body {
-    set tracks [lsort -integer -index 0 [magfile::clusters [magfile::layer_rects $layout {metal3 via2}]]]
+    set tracks [comparator_tracks $layout]
     set gaps {}
     foreach left [lrange $tracks end-8 end-4] right [lrange $tracks end-7 end-3] {
         lappend gaps [expr {[lindex $right 0] - [lindex $left 2]}]
@@ -662,32 +710,29 @@ test comparator-shields {shields at equal gaps on both sides of the group} -body
     list $gaps [expr {$gaps eq [lreverse $gaps]}]
 } -result {{900 300 300 300 900} 1}
 
+test comparator-output-shields {PREN and PREP between two VSS shields of one span} -body {
+    set tracks [comparator_tracks $layout]
+    set index [lsearch -exact [lmap track $tracks {comparator_names $layout $track}] PREN]
+    set group [lrange $tracks [expr {$index - 1}] [expr {$index + 2}]]
+    list [lmap track $group {comparator_names $layout $track}] \
+        [llength [lsort -unique [lmap track $group {list [lindex $track 1] [lindex $track 3]}]]]
+} -result {{{} PREN PREP {}} 1}
+
 test comparator-right-end {DOUT on the last track and CLK on the one before} -body {
-    set tracks [lsort -integer -index 0 [magfile::clusters [magfile::layer_rects $layout {metal3 via2}]]]
-    lmap track [lrange $tracks end-1 end] {
-        set names {}
-        foreach label [dict get $layout labels] {
-            lassign $label layer x y text
-            if {$layer eq "metal3" && [magfile::inside [list $x $y] $track]} {
-                lappend names $text
-            }
-        }
-        set names
-    }
+    lmap track [lrange [comparator_tracks $layout] end-1 end] {comparator_names $layout $track}
 } -result {CLK DOUT}
 
-test comparator-split-shield {one slot beside QN holds a VDD and a VSS piece} -body {
-    set tracks [magfile::clusters [magfile::layer_rects $layout {metal3 via2}]]
-    set lefts [lmap track $tracks {lindex $track 0}]
-    expr {[llength $lefts] - [llength [lsort -unique $lefts]]}
-} -result 1
-
-test comparator-width {channel within the width of the pair} -body {
-    set wells [magfile::layer_rects $layout nwell]
-    set left [tcl::mathfunc::min {*}[lmap well $wells {lindex $well 0}]]
-    set tracks [magfile::clusters [magfile::layer_rects $layout {metal3 via2}]]
-    expr {[tcl::mathfunc::min {*}[lmap track $tracks {lindex $track 0}]] > $left}
-} -result 1
+test comparator-caps {two equal MIM plates mirrored about the preamplifier pair} -body {
+    set plates [lsort -integer -index 0 [magfile::clusters [magfile::layer_rects $layout {mimcap mimcapcontact}]]]
+    set row [support::row $pmos_islands pre_pair]
+    set left [lindex [dict get [lindex $row 0] box] 0]
+    set right [lindex [dict get [lindex $row end] box] 2]
+    lassign [lindex $plates 0] ax1 ay1 ax2 ay2
+    lassign [lindex $plates 1] bx1 by1 bx2 by2
+    list [llength $plates] [expr {$ax2 - $ax1}] [expr {$ay2 - $ay1}] \
+        [expr {$bx2 - $bx1 == $ax2 - $ax1 && $by1 == $ay1 && $by2 == $ay2}] \
+        [expr {$ax1 + $bx2 == $left + $right}]
+} -result {2 8200 8200 1 1}
 
 test comparator-one-cell {no scratch cell left behind} -body {
     list [lsort [glob -tails -directory [file join $folder build mag] *.mag]] \

@@ -19,7 +19,7 @@ The cells signed off so far are listed below.
 | cascode_bias | bias VB of the read-out cascodes, ports VDD, VB, VSS | diode-connected PMOS W 10 um, L 8 um over an rppd resistor of 6 segments of W 1 um, L 13 um (about 20 kohm) with dummy ends, PMOS decoupling capacitor |
 | load_pair | matched load resistors R_L of the read-out, VM and VR to VSS, ports VM, VR, VSS | one rppd row D A B B A D of W 4.2 um, L 52 um segments, each load two segments in series (6.45 kohm at tt, Read-out mirror gain, run C1) |
 | mirror_1to4 | 1:4 PMOS library mirror, ports IN, OUT, VDD | 2:8 of W 4 um, L 2 um islands, two dummies at each end |
-| sense_comparator | PMOS-input StrongARM comparator with a NOR hold latch, ports INP, INN, CLK, DOUT, VDD, VSS | input pair of 8 + 8 W 16 um, L 0.55 um islands (ABBA four times), latch pairs of 2 + 2 W 8 um islands, switch rows, two dummies at each end of each matched row |
+| sense_comparator | PMOS preamplifier, PMOS-input StrongARM latch and NOR hold latch, ports INP, INN, CLK, PED, DOUT, VDD, VSS, preamplifier outputs PREP and PREN labelled | preamplifier pair of 12 + 12 W 16 um, L 1 um islands (ABBA six times) in its own n-well, tail row of 18 tail islands, bias diode and replica unit (W 8 um, L 1 um), NMOS loads 4 + 4 and their replica (W 6 um, L 12 um) over two rows, rppd loads D A B B A D of W 2 um, L 50 um, a 10-segment rppd bias resistor, two cross-coupled MIM capacitors 8.2 um square mirrored about the pair, latch pair of 2 + 2 W 16 um, L 0.55 um islands, latch rows and switch rows, two dummies at each end of each matched transistor row |
 | cim_array | compute and reference columns of 16 data rows, 4 pedestal rows, the half cell and edge rows, with row drivers and the write driver | 8T bit cells and replicas whose read ports are upright W 0.4 um, L 4 um islands, one stack per device and column, closed by the edge rows |
 | cim_array_trim | the same array with 4 data rows, for the write-and-read test | as cim_array |
 
@@ -32,8 +32,9 @@ row's gates load the bitline. The gain figures, the bias and the earlier
 designs are given in `doc/readout_gain.rst`.
 
 The comparator evaluates while CLK is high and holds DOUT through the reset
-phase, with DOUT = 1 when INP is above INN. Its offset, delay and the
-studies behind its sizing are given in `doc/comparator.rst`.
+phase, with DOUT = 1 when INP is above INN. Its preamplifier runs while PED
+is high. Its offset at both input common modes, delay, the study that chose
+it and the figures of the revision-3 cell are given in `doc/comparator.rst`.
 
 The array's rows, drivers, read currents and write check are given in
 `doc/array.rst`. Its schematics are written by `tools/array_netlist.tcl`
@@ -46,6 +47,10 @@ corners and the steps at ss_hot, and the study is given in
 `bench/study/decision_study.tcl` and run with
 `signoff sim bench/study/decision_study.toml BENCH --corner CORNER --schematic`,
 with a swept value such as the wake time given as `--at twake=300n`.
+The comparator's study, which chose its arrangement among four candidates,
+is written by `bench/study/comparator_study.tcl` and run in the same way
+through `bench/study/comparator_study.toml`, which adds the crossing
+corner ff_hot_low (ff, 125 C, 1.08 V, wcs).
 
 The sequencer and result counter `rtl/cim_sequencer.v` writes the weights,
 raises PED and HALF, waits t_wake, steps RWLR under EQ and CLK and counts
