@@ -266,9 +266,14 @@ One extracted sample with both common modes takes 8.3 s of one thread on
 a quiet machine (run T1): 0.43 s to load, 0.21 s for four operating
 points, 0.25 s of script and operating points of the transients, and 7.4 s
 of time stepping. With other work on the host the same deck took 9.1 s to
-11.0 s. The cheapest changes left are five trials per common mode (about
-15 % less, with an interval of 156 uV) and a reltol of 5e-4 (about 12 %
-less, with decisions wrong by about 40 uV near the trip point). The bench
+11.0 s. In the CI run on two cores of the commit that brings the cell
+(run S9), each of the 105 runs of the bench took a median of 11.4 s and at
+most 17.8 s of wall time, 1,220 s in all with two runs side by side,
+about 10 of the 16 minutes of the whole CI run, against the 8 minutes that
+the plan's budget gives the comparator. The cheapest changes left are
+five trials per common mode (about 15 % less, with an interval of 156 uV)
+and a reltol of 5e-4 (about 12 % less, with decisions wrong by about 40 uV
+near the trip point). The bench
 runs at reltol 3e-4, because at 1e-3 decisions within about 50 uV of the
 trip point came out either way, and with the KLU solver, which gave the
 same trip points as the default solver to 1 nV on four decks and saves
@@ -334,7 +339,8 @@ plus and minus three sigma.
    ======= ======= ======= ====== ======= ====== ========= ========= ======== ========
 
 Offsets are in mV, and gains are means over the samples. Row comp_offset
-is met at every corner, the least room 0.74 mV at fs. The gain is lower at
+is met at every corner, the least room 0.74 mV at fs, and the CI run of
+the same commit gives the same worst bound, +0.7625 mV at fs (run S9). The gain is lower at
 (0,0) at every corner and in every sample, so offset_mv is the (0,0)
 offset throughout. Every sample kept every decision through reset
 (hold_failures 0, hold margin at least 0.46 V), and no strobe ended
@@ -472,10 +478,10 @@ alone decides about 13 ns sooner but misses the row at every common mode
 and corner run. The fifth load island costs 2.5 ns to 3.9 ns and leaves
 its loads 39 mV to 43 mV below their saturation voltage at ss_hot (run
 G1), and it is not needed at the crossing (Section 8). The decision times
-agree with the held-out study behind the plan within 0.4 ns (32.8 ns and
-30.3 ns there). For the offset at (16,16) at ss_hot that study gave
-bounds of -1.00 / +0.70 mV, a sigma near 0.28 mV and a mean near -0.15
-mV. Run O1 gives the same sigma (0.286 mV) and a mean of +0.10 mV. The
+agree within 0.4 ns with the schematic study that the plan cites for this
+arrangement (Architecture, Section 5.4: 32.8 ns and 30.3 ns). For the
+offset at (16,16) at ss_hot that study gave bounds of -1.00 / +0.70 mV,
+a sigma near 0.28 mV and a mean near -0.15 mV. Run O1 gives the same sigma (0.286 mV) and a mean of +0.10 mV. The
 measurement after a firm 1 accounts for about 0.07 mV of the difference
 (Section 5.1), and the rest was not traced.
 
@@ -686,8 +692,9 @@ The points below are open or were not done.
   a figure of the bench.
 * One extracted sample of the offset bench takes 8.3 s of one thread on a
   quiet machine and 9.1 s to 11.0 s with other work on the host (run T1),
-  so the budget of 9 s holds only on a quiet machine. Section 4.1 names
-  the cheapest changes left.
+  and a median of 11.4 s of wall time in CI on two cores (run S9), so the
+  budget of 9 s holds only on a quiet machine, and the bench takes about
+  10 minutes of CI against 8. Section 4.1 names the cheapest changes left.
 * The bench runs on the KLU solver. The kit's start-up file warns that KLU
   does not work on every circuit. It gave the same trip points as the
   default solver on four decks and no run failed in runs S8, N2 and X2,
@@ -733,6 +740,8 @@ run's output folder.
    B2  ``tclsh tools/cap_balance.tcl NETLIST INP INN PREP PREN P Q X Y    extracted netlist of
        QN QL SN1 SN2``                                                    ``signoff extract``
    S8  ``signoff sim signoff/cim_column.toml comparator --samples 20``    extracted, 5 corners, 20 samples each
+   S9  ``.ci/run`` on a clean clone, pinned to two cores                  extracted, every row of CI; the same
+                                                                          comp_offset figure as S8
    N2  as S8 with ``--schematic``                                         schematic, 5 corners, 20 samples each
    T1  ngspice on the deck of one sample of S8 at ss_hot, user time       extracted, one sample
    R1  ``signoff sim signoff/cim_column.toml comparator_ramp --corner     schematic, ss_hot, 20 samples, against
