@@ -893,8 +893,8 @@ proc compstudy::delay_deck {candidate} {
 # ============================================================================
 
 # Written only once the bench alters its trials in a control block, in its
-# own text or an include. Relative includes are taken one folder up, since the copies
-# sit in bench/study.
+# own text or an include. Relative includes are taken one folder up, since
+# the copies sit in bench/study.
 proc compstudy::offset_decks {} {
     variable root
     variable offset_cells
