@@ -86,13 +86,14 @@ each end, and each matched group carries its label for the layout check.
 ===========
 
 The tail carries 18 units of the current that the rppd resistor sets in
-the bias diode, about 5 uA each at tt. Each output takes one side of the
-pair's current, about 45 uA at tt. The four NMOS loads of each side sink
-four units, mirrored from the replica XNR that one more tail unit feeds,
-and the rppd load of 13 kohm carries the rest and sets the output common
-mode near 0.34 V at tt and 0.30 V at ss_hot. The current sources keep the
-output common mode low enough that the pair stays saturated with its gates
-at 0.05 V, while the resistors alone set the gain, which then holds over
+the bias diode, about 5 uA each at tt (run Q3). Each output takes one side
+of the pair's current, 45.6 uA at tt (run H1). The four NMOS loads of each
+side sink four units (20.7 uA at tt), mirrored from the replica XNR that
+one more tail unit feeds, and the rppd load of 13 kohm carries the rest
+and sets the output common mode near 0.34 V at tt and 0.30 V at ss_hot
+(run G1). The current sources keep the output common mode low enough that
+the pair stays saturated with its gates at 0.05 V, while the resistors,
+which dominate the output resistance, set the gain, which then holds over
 the column's whole input range at each corner. The neutralising
 capacitors cross from each input to the opposite output, so they carry a
 charge opposite to that of the pair's gate-drain capacitance, and VM and
@@ -100,10 +101,10 @@ VR see little of the output swing.
 
 While PED is low the PMOS switch XPU holds TG at VDD and the tail is off,
 while the bias diode, the replica unit and the load replica stay on
-(about 10 uA at tt). The gates of the NMOS loads therefore stay charged
-while the column is out of use. The time that TG takes to follow a rising
-PED was not measured on its own; the wake case of the column's decision
-bench covers it.
+(10.4 uA at tt, run Q3). The gates of the NMOS loads therefore stay
+charged while the column is out of use. The time that TG takes to follow a
+rising PED was not measured on its own and is left to the wake case of the
+column's decision bench, which is not built yet.
 
 While CLK is low the reset switches hold P, Q, X and Y at VSS and the
 latch tail is off. When CLK rises the tail turns on two inverter delays
@@ -684,7 +685,8 @@ The points below are open or were not done.
   t_mac_dec, which the column benches judge.
 * The trip point depends on the last decision by about 0.1 mV. With the
   inputs held by ideal sources, the threshold after a 1 lies 0.08 mV to
-  0.14 mV above the threshold after a 0, even after 128 ns of reset. It
+  0.14 mV above the threshold after a 0, even after 128 ns of reset, in
+  probe runs on the schematic that are not kept in the repository. It
   follows the state of the NOR hold latch, whose output driver loads QN
   and not QL, and not the kickback into the inputs. The bench measures
   the trip point after a firm 1, the decision that ends a count, and the
@@ -698,13 +700,14 @@ The points below are open or were not done.
 * The bench runs on the KLU solver. The kit's start-up file warns that KLU
   does not work on every circuit. It gave the same trip points as the
   default solver on four decks and no run failed in runs S8, N2 and X2,
-  but a failing sample would void its run; the default solver costs about
-  1.3 s more per sample.
+  but a failing sample would void its run; the default solver cost about
+  1.3 s more per sample in the timing of run T1.
 * The mirror's output capacitance in the offset bench is still the 122 fF
   measured at full scale and tt. It was not measured at the (0,0) current.
 * The first strobe after an operating point can decide either way, even
   with the inputs 1 mV from the trip point, because the operating point
-  leaves the NOR latch balanced near 0.43 V with about 100 uA through it.
+  leaves the NOR latch balanced near 0.43 V with about 100 uA through it
+  (seen in the study's delay decks, run Q2).
   Every bench discards that strobe, and no static current is read from an
   operating point.
 * The study's decision times are on the schematic column with the
