@@ -102,8 +102,11 @@ T_DIN + T_WWL < T_ROW, and every one of them must stay below 65536.
    |             |                  |           | (16,16) at 32.8 ns at ss_hot on the schematic column    |
    |             |                  |           | (Architecture, Section 5.4)                             |
    +-------------+------------------+-----------+---------------------------------------------------------+
-   | T_CLK       | 7                | 7 ns      | CLK high time, longer than the clock-to-DOUT delay of   |
-   |             |                  |           | 6.0 ns at ss_hot (Architecture, Section 5.4)            |
+   | T_CLK       | 7                | 7 ns      | CLK high time; shorter than the extracted comparator's  |
+   |             |                  |           | clock-to-DOUT delay of 9.04 ns at ss_hot (Sense         |
+   |             |                  |           | comparator, Table 7), so at ss_hot DOUT is sampled      |
+   |             |                  |           | before the decision and conversions and read-backs fail |
+   |             |                  |           | there                                                   |
    +-------------+------------------+-----------+---------------------------------------------------------+
    | T_STEP      | 42               | 42 ns     | step period, EQ rise to the next EQ rise; under the 50  |
    |             |                  |           | ns of t_mac_dec                                         |
@@ -121,9 +124,9 @@ T_DIN + T_WWL < T_ROW, and every one of them must stay below 65536.
    | COUNT_BITS  | $clog2(ROWS + 1) |           | width of count                                          |
    +-------------+------------------+-----------+---------------------------------------------------------+
 
-T_S and T_STEP are the plan's values before extraction. The mac_decision
-bench will measure the strobe delay on the extracted column, and the two
-parameters will then follow it.
+T_S, T_CLK and T_STEP are the plan's values before extraction. The
+mac_decision bench will measure the strobe delay and the decision on the
+extracted column, and the three parameters will then follow it.
 
 
 2 Column in use
@@ -545,9 +548,13 @@ sees a warning. Verilator lints both heights with ``-Wall`` clean.
 
 The testbench and the decks model the column's timing only as a fixed
 DOUT delay, and the sequencer's timing against the transistor column is
-left to the column benches. Only two of the deck faults are planted in the
-4-row deck. No synthesized netlist is simulated, and no 32-row model has
-been built.
+left to the column benches. The testbench's DOUT delay of 6 ns is the
+schematic comparator's, shorter than the 9.04 ns of the extracted
+comparator at ss_hot (Sense comparator, Table 7), and the decks take DOUT
+from a flip-flop clocked by CLK, so neither shows that T_CLK = 7 ns
+samples DOUT too early there. Only two of the deck faults are planted in
+the 4-row deck. No synthesized netlist is simulated, and no 32-row model
+has been built.
 
 
 6 Runs
