@@ -104,9 +104,9 @@ T_DIN + T_WWL < T_ROW, and every one of them must stay below 65536.
    +-------------+------------------+-----------+---------------------------------------------------------+
    | T_CLK       | 7                | 7 ns      | CLK high time; shorter than the extracted comparator's  |
    |             |                  |           | clock-to-DOUT delay of 9.04 ns at ss_hot (Sense         |
-   |             |                  |           | comparator, Table 7), so at ss_hot DOUT is sampled      |
-   |             |                  |           | before the decision and conversions and read-backs fail |
-   |             |                  |           | there                                                   |
+   |             |                  |           | comparator, Table 7, run D6), so at ss_hot DOUT is      |
+   |             |                  |           | sampled before the decision and conversions and         |
+   |             |                  |           | read-backs fail there                                   |
    +-------------+------------------+-----------+---------------------------------------------------------+
    | T_STEP      | 42               | 42 ns     | step period, EQ rise to the next EQ rise; under the 50  |
    |             |                  |           | ns of t_mac_dec                                         |
@@ -125,8 +125,9 @@ T_DIN + T_WWL < T_ROW, and every one of them must stay below 65536.
    +-------------+------------------+-----------+---------------------------------------------------------+
 
 T_S, T_CLK and T_STEP are the plan's values before extraction. The
-mac_decision bench will measure the strobe delay and the decision on the
-extracted column, and the three parameters will then follow it.
+mac_decision bench will measure the strobe delay and the clock-to-DOUT
+delay on the extracted column, and the three parameters will then follow
+it.
 
 
 2 Column in use
@@ -549,12 +550,10 @@ sees a warning. Verilator lints both heights with ``-Wall`` clean.
 The testbench and the decks model the column's timing only as a fixed
 DOUT delay, and the sequencer's timing against the transistor column is
 left to the column benches. The testbench's DOUT delay of 6 ns is the
-schematic comparator's, shorter than the 9.04 ns of the extracted
-comparator at ss_hot (Sense comparator, Table 7), and the decks take DOUT
-from a flip-flop clocked by CLK, so neither shows that T_CLK = 7 ns
-samples DOUT too early there. Only two of the deck faults are planted in
-the 4-row deck. No synthesized netlist is simulated, and no 32-row model
-has been built.
+schematic delay (6.06 ns at ss_hot, Sense comparator, Table 7, run D7),
+shorter than the 9.04 ns of the extracted comparator at ss_hot (run D6).
+Only two of the deck faults are planted in the 4-row deck. No synthesized
+netlist is simulated, and no 32-row model has been built.
 
 
 6 Runs
